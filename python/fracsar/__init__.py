@@ -1,0 +1,1 @@
+"""Product code of the fracresidue_sar converter."""
