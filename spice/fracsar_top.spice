@@ -33,12 +33,13 @@ ccompb COMPB VSS 4f
 xclock VDD VSS CLK SAMPLE CMP_EN TEST_MODE PD PHI1E PHI1 PHI2 CKC sar_clkgen
 
 * LOGIC
+* The RTL's two output vectors follow each other in one XSPICE vector, MSB first.
 abridge_in [CLK RST_N PWR_EN TEST LUT_SEL1 LUT_SEL0 COMP]
 + [clk_d rst_n_d pwr_en_d test_d lut_sel1_d lut_sel0_d comp_d] fracsar_to_logic
 alogic [clk_d rst_n_d pwr_en_d test_d lut_sel1_d lut_sel0_d comp_d]
 + [sample_d cmp_en_d test_mode_d pd_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+ dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d ep_d en_d]
-+ [raw9_d raw8_d raw7_d raw6_d raw5_d raw4_d raw3_d raw2_d raw1_d raw0_d k4_d k3_d k2_d k1_d k0_d
++ dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d ep_d en_d
++ raw9_d raw8_d raw7_d raw6_d raw5_d raw4_d raw3_d raw2_d raw1_d raw0_d k4_d k3_d k2_d k1_d k0_d
 + corr13_d corr12_d corr11_d corr10_d corr9_d corr8_d corr7_d corr6_d corr5_d corr4_d corr3_d corr2_d corr1_d corr0_d valid_d]
 + fracsar_logic_rtl
 abridge_drive [sample_d cmp_en_d test_mode_d pd_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
