@@ -32,6 +32,8 @@ adc: rtl
 	$(PYTHON) bench/plot_codes.py build/adc_typ/spec/adc_typ/tt/codes.csv build/adc_typ/codes.png
 
 check: test signoff
+	@for table in build/signoff/*/spec/table.md; do echo "$$table:"; cat $$table; done
+	@for values in build/signoff/*/spec/values.csv; do echo "$$values:"; cat $$values; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

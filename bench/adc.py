@@ -98,7 +98,7 @@ save v(valid) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(
 + v(k4) v(k3) v(k2) v(k1) v(k0) v(corr13) v(corr12) v(corr11) v(corr10) v(corr9) v(corr8) v(corr7)
 + v(corr6) v(corr5) v(corr4) v(corr3) v(corr2) v(corr1) v(corr0)
 + v(xdut.phi1) v(xdut.phi2) v(xdut.ckc) v(inp_src) v(inn_src)
-tran 2n {stop:.6e} 0 10n
+tran 2n {stop:.6e}
 meas tran phi2_rise when v(xdut.phi2)={vdd / 2} rise=1 from={ckc_from:.6e}
 meas tran ckc_rise when v(xdut.ckc)={vdd / 2} rise=1 from={ckc_from:.6e}
 let phi2_to_ckc_ns = (ckc_rise - phi2_rise)*1e9

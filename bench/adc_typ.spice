@@ -10,7 +10,7 @@
 .param tjudge=6u nframes=32
 .param tstop={tjudge+(nframes+1)*tframe}
 .param fin={1/(nframes*tframe)} amp=0.7463 vcm=0.75
-.csparam tjudge={tjudge} tstop={tstop} tframe={tframe} vdd_level={vdd}
+.csparam tjudge={tjudge} tstop={tstop} tframe={tframe} nframes={nframes} vdd_level={vdd}
 
 * SUPPLIES AND REFERENCES
 vdd_src vdd_src 0 pwl(0 0 100n {vdd})

@@ -1,0 +1,121 @@
+* sar_comp
+
+* GATES
+* Minimum gates. The NOR gates of the SR latch are the load of the StrongARM outputs, so
+* their PMOS are kept at the minimum width (0.42 um) to keep that load small.
+.subckt sar_comp_inv VDD VSS A Y
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sar_comp_inv
+
+.subckt sar_comp_nand2 VDD VSS A B Y
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmna Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnb n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends sar_comp_nand2
+
+.subckt sar_comp_nor2 VDD VSS A B Y
+xmpa n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpb Y B n1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sar_comp_nor2
+
+.subckt sar_comp_nor3 VDD VSS A B C Y
+xmpa n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpb n2 B n1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpc Y C n2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sar_comp_nor3
+
+
+* BIAS CELL
+* Weak-inversion beta multiplier: mn2 is 8 times mn1, so the voltage across rb is
+* n*Ut*ln(8), about 75 mV at tt, and the current about 0.3 uA (it rises with temperature).
+* VBP is the gate of the PMOS mirror; the tail copies mpb at 2 : 1.
+.subckt sar_comp_bias VDD VSS PD VBP
+* PD inverter for the power-down switches
+xmpdb pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpdbn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS mirror, low-Vt like the tail and the injectors that copy it, L = 1 um for matching
+xmpa na VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS pair 1 : 8, wide enough for weak inversion at 0.3 uA
+xmn1 na na VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 VBP na nr VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* about 230 kOhm of 325 Ohm/sq poly (high_po: plain thermal noise and a real temperature
+* coefficient in ngspice, unlike xhigh_po)
+xrb nr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* start-up: a weak hvt pull-up (four in series, about 0.1 uA) raises su while the multiplier
+* is off, and msu3 then pulls VBP down until current flows; once running, msu2 (a 4 : 1
+* copy of mn1) holds su low and msu3 is off
+xmsu1 su1 PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu1b su2 PD su1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu1c su3 PD su2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu1d su PD su3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu2 su na VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmsu3 VBP su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power down: the NMOS mirror off, VBP at VDD (tail and injectors off), start-up held low
+xmpd1 na PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpd2 VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpd3 su PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sar_comp_bias
+
+
+* STRONGARM CORE
+* X1 X2: drains of the pair. SP SN: StrongARM outputs, low in reset; SP rises when INP > INN.
+.subckt sar_comp_core VDD VSS INP INN EVB VBP X1 X2 SP SN
+* tail: 2 x the bias current (about 0.6 uA at tt), on whenever the block is powered
+xmt s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair: low-Vt for headroom at ss_cold; W = 16 um keeps it in weak inversion and its
+* own offset near 3.9 mV sigma (10.9 mV um / sqrt(16 um2) * sqrt(2)); body on its source
+xm1 X1 INP s s sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2 X2 INN s s sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* injectors: 13 : 1 copies of the tail per side (26 um against 4 um), switched on only
+* during evaluation. They shorten the integration and add shot noise: that sets the
+* noise near 0.6 LSB
+xmswi ti EVB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi1 X1 VBP ti VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xmi2 X2 VBP ti VDD sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* cross-coupled PMOS: wide and low-Vt so that they pass the injected current at a low
+* source-gate voltage. With 0.42 um they pushed X up to the source of the pair, and the pair
+* went into triode at ff_hot
+xm3 SN SP X1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 SP SN X2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cross-coupled NMOS: small, since they load the integrating outputs
+xm5 SN SP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm6 SP SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset switches: X and the outputs to VSS while EVB is high
+xmr1 X1 EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr2 X2 EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr3 SN EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr4 SP EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wiring
+cws s VSS 2f $ common source across the pair and tail
+cwx1 X1 VSS 1.5f $ pair and injector drains
+cwx2 X2 VSS 1.5f
+cwsp SP VSS 1f
+cwsn SN VSS 1f
+.ends sar_comp_core
+
+
+* COMPARATOR
+.subckt sar_comp VDD VSS INP INN CK OUTP OUTN PD
+* evb = not (CK and not PD): low while evaluating
+xi1 VDD VSS PD pdb sar_comp_inv
+xg1 VDD VSS CK pdb evb sar_comp_nand2
+xb VDD VSS PD vbp sar_comp_bias
+xc VDD VSS INP INN evb vbp x1 x2 sp sn sar_comp_core
+* SR latch: sp sets q, sn resets it, PD forces q = 0; both low in reset, so it holds
+xl1 VDD VSS sn PD qn q sar_comp_nor3
+xl2 VDD VSS sp q qn sar_comp_nor2
+xo1 VDD VSS qn OUTP sar_comp_inv
+xo2 VDD VSS q OUTN sar_comp_inv
+* wiring
+cwvbp vbp VSS 3f $ bias line to the tail and injectors
+cwq q VSS 1f
+cwqn qn VSS 1f
+.ends sar_comp
