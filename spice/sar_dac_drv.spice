@@ -55,12 +55,14 @@ xbu enb en VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.3
 * SLICES
 * wp sets the settling of each group. 16 um gives the 512 group about 330 ohm at
 * ss_cold, so with 100 ohm of shared reference the time constant on 3.7 pF (cap
-* high) is about 1.7 ns. The NMOS is 6.8 times stronger for the same width there.
-* Widths halve with the weight down to the minimum.
-x9 VDD VSS VREFP VREFN en enb D9 B9 sar_dac_drv_slice wp=16 fp=4 wn=2.4 wg=1.0
-x8 VDD VSS VREFP VREFN en enb D8 B8 sar_dac_drv_slice wp=8 fp=2 wn=1.2 wg=0.5
-x7 VDD VSS VREFP VREFN en enb D7 B7 sar_dac_drv_slice wp=4 fp=1 wn=0.6 wg=0.42
-x6 VDD VSS VREFP VREFN en enb D6 B6 sar_dac_drv_slice wp=2 fp=1 wn=0.42 wg=0.42
+* high) is about 1.7 ns. The NMOS of the four big groups is 0.37 of the PMOS width,
+* so that after a full-scale sample the plates pulled down keep pace with those pulled
+* up. A weaker NMOS let the top plate overshoot VDD for 3 ns at ss_hot. Widths halve
+* with the weight down to the minimum.
+x9 VDD VSS VREFP VREFN en enb D9 B9 sar_dac_drv_slice wp=16 fp=4 wn=6 wg=1.0
+x8 VDD VSS VREFP VREFN en enb D8 B8 sar_dac_drv_slice wp=8 fp=2 wn=3 wg=0.5
+x7 VDD VSS VREFP VREFN en enb D7 B7 sar_dac_drv_slice wp=4 fp=1 wn=1.5 wg=0.42
+x6 VDD VSS VREFP VREFN en enb D6 B6 sar_dac_drv_slice wp=2 fp=1 wn=0.75 wg=0.42
 x5 VDD VSS VREFP VREFN en enb D5 B5 sar_dac_drv_slice wp=1 fp=1 wn=0.42 wg=0.42
 x4 VDD VSS VREFP VREFN en enb D4 B4 sar_dac_drv_slice wp=0.5 fp=1 wn=0.42 wg=0.42
 x3 VDD VSS VREFP VREFN en enb D3 B3 sar_dac_drv_slice wp=0.42 fp=1 wn=0.42 wg=0.42

@@ -1,0 +1,41 @@
+sar_sampler: rail nodes pushed past the rail for over 1 ns
+==========================================================
+
+What failed
+-----------
+
+The first complete runs of the sampler bench gave a stress ratio above 1.0 although no
+device had a designed voltage above VDD:
+
+- 1.0032 at tt, on the NOR that drove the top-plate switch gate. When tracking started,
+  the top plates and VCM moved by up to 0.7 V through the switch channel, and the gate
+  rode 5.8 mV above VDD for about 3 ns.
+- 1.0011 at ss_cold, on ``xdischarge``. As the well rose by VIN at the start of tracking,
+  the source junction of ``xcascode`` lifted ``mid`` 1.8 mV above VDD.
+- 1.0012 at ss_cold on ``track``, and 1.001 at ss_hot on ``boost``. The plates that the
+  drivers swing at the start of the hold reach ``boost`` through the overlap capacitance
+  of the bottom-plate switches, and ``boost`` sat 1 to 5 mV below VSS against the VDD
+  nodes around it.
+
+Cause
+-----
+
+A node held on a rail through a few kohm rides past it by the coupled current times that
+resistance for as long as the aggressor moves. The well, ``boost`` and the plates each
+move by 1.5 to 3 V in 1 to 2 ns, so millivolts last longer than the 1 ns that the
+stress figure ignores.
+
+Fix
+---
+
+- The top-plate switch gate is driven by its own inverter with an 8 um PMOS.
+- ``track`` and ``hold`` are driven by gates four times stronger, and ``xhold_mid`` is
+  4 um. The ``mid`` side of ``xcascode`` takes the smaller diffusion.
+- The discharge stack ``xcascode`` and ``xdischarge`` is 12 um each, which lowers the
+  impedance that holds ``boost`` at VSS during the hold.
+
+The remaining excursions are below 0.7 mV, and the bench prints the ratio to 0.00001 VDD,
+so they still count. At tt the ratio is 1.00016 and at ss_hot 1.00046, both on ``mid``,
+which the PMOS ``xhold_mid`` holds at VDD while the boosted gate leaks into it through
+``xcascode``. The no_overstress row is therefore still unmet. Holding ``mid`` a little below
+VDD, or a discharge stack whose devices never see a full rail, is the next step.
