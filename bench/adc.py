@@ -19,8 +19,9 @@ LUT_SELECT = 2
 # two more cycles, then one whole hold frame runs.
 FIRST_TRACK = (20 + 2 + 31.5) * TCLK
 
-# DC inputs in code units, one frame each, then the TEST pair at +0.9 V
-DC_INPUTS = (100.3, 900.6, 511.75, 512.25)
+# DC inputs in code units, one frame each, each 0.25 LSB from every threshold, then
+# the TEST pair at +0.9 V
+DC_INPUTS = (100.25, 900.75, 511.75, 512.25)
 TEST_VOLTS = 0.9
 FRAMES = len(DC_INPUTS) + 3
 

@@ -100,3 +100,48 @@ models, in the runs named in the README, unless a row says otherwise.
      - adc bench rows repeat_count (K is 0 at x = +0.25 LSB and 17 at x = -0.25 LSB) and
        corrected_code, at every corner.
      - see table
+
+Review of the plan changes
+--------------------------
+
+The plan changed in six points while the first cut was built: the logic's co-simulation wrapper
+has two output ports of at most 32 bits, listed as one XSPICE vector; TEST and LUT_SEL are
+taken at the falling edge in cycle 30; RST_N clears the PWR_EN synchroniser and a hold frame
+follows release; EN follows the running flag; most logic runs on the falling edge; and the
+whole-circuit decks use a 2 ns maximum step. A reviewer who had only the specification and the
+changed plan worked the logic in Icarus and the co-simulation mapping in ngspice, and found the
+three cases below. The mapping, frame timing, VALID rules, TEST at the clock generator and the
+comparator clock gating held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 14 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - The hold frame after reset ran a whole dummy conversion: CMP_EN rose in cycle 3 and the
+       DAC stepped through trials with the top plates never reset.
+     - minor
+     - CMP_EN, the SAR register, E and the bit-0 flip move only in frames that tracked.
+     - adc bench start-up (PWR_EN at cycle 9, reset at cycle 20).
+     - fixed
+   * - C2
+     - A TEST frame dropped for a LUT_SEL change still advanced the toggle, so the first valid
+       TEST frame could be toggled.
+     - minor
+     - The toggle advances only after a frame that gives VALID.
+     - adc bench test_pair; the logic bench with mode changes is not built yet.
+     - fixed
+   * - C3
+     - Two DC inputs of the adc bench (100.3 and 900.6) sat 0.2 and 0.1 LSB from a bit
+       threshold, closer than the residues that a coarse step had flipped.
+     - minor
+     - The DC inputs are 100.25, 900.75, 511.75 and 512.25, each 0.25 LSB from every
+       threshold of the bit cycles and the repeats.
+     - adc bench, and one run at tt with RELTOL 1e-4 outside CI.
+     - fixed

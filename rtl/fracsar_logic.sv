@@ -79,9 +79,11 @@ module fracsar_logic
   logic       frame_toggle;
   logic [1:0] frame_lut;
   logic       mode_moved;
+  logic       frame_good;  // the frame being taken gives VALID
   logic [3:0] bit_index;
 
   assign mode_moved = (test_in != test_mode) || (lut_in != lut_mode);
+  assign frame_good = sampled & ~changed & ~mode_moved;
   assign bit_index  = 4'(LAST_BIT_CYCLE - cycle);
 
   always_ff @(negedge clk or negedge run) begin
@@ -113,17 +115,18 @@ module fracsar_logic
         sampled <= 1'b1;
       end
 
+      // The hold frame after reset or power enable converts nothing.
       if (cycle == 5'd3) begin
         sample <= 1'b0;
-        cmp_en <= 1'b1;
+        cmp_en <= sampled;
       end
 
-      if (cycle >= 5'd4 && cycle <= LAST_BIT_CYCLE) begin
+      if (sampled && cycle >= 5'd4 && cycle <= LAST_BIT_CYCLE) begin
         sar[bit_index] <= comp;
         if (bit_index != 4'd0) sar[bit_index - 4'd1] <= 1'b1;
       end
 
-      if (cycle == LAST_BIT_CYCLE) begin
+      if (sampled && cycle == LAST_BIT_CYCLE) begin
         ep   <= 1'b1;
         flip <= test_mode & toggle;
       end
@@ -131,16 +134,17 @@ module fracsar_logic
       if (cycle > LAST_BIT_CYCLE && cycle <= TAKE_CYCLE) count <= count + 5'(comp);
 
       // Mode inputs are taken here, one cycle before tracking starts, so that TEST never
-      // moves together with SAMPLE at the clock generator.
+      // moves together with SAMPLE at the clock generator. The TEST toggle advances only
+      // after a frame that gives VALID, so valid TEST frames alternate from untoggled.
       if (cycle == TAKE_CYCLE) begin
         cmp_en       <= 1'b0;
-        frame_ok     <= sampled & ~changed & ~mode_moved;
+        frame_ok     <= frame_good;
         frame_test   <= test_mode;
         frame_toggle <= toggle;
         frame_lut    <= lut_mode;
         test_mode    <= test_in;
         lut_mode     <= lut_in;
-        toggle       <= test_in & test_mode & ~toggle;
+        toggle       <= test_in & test_mode & (toggle ^ frame_good);
         changed      <= 1'b0;
       end
     end
