@@ -37,5 +37,8 @@ Fix
 The remaining excursions are below 0.7 mV, and the bench prints the ratio to 0.00001 VDD,
 so they still count. At tt the ratio is 1.00016 and at ss_hot 1.00046, both on ``mid``,
 which the PMOS ``xhold_mid`` holds at VDD while the boosted gate leaks into it through
-``xcascode``. The no_overstress row is therefore still unmet. Holding ``mid`` a little below
-VDD, or a discharge stack whose devices never see a full rail, is the next step.
+``xcascode``. The no_overstress row is therefore still unmet. A trial with ``xcascode`` in an isolated
+p-well of its own, tied to ``mid``, gave 1.00074 at ss_hot and 1.00021 at tt, so the excess
+comes from the cascode's leakage against the holding PMOS rather than from the well, and the
+trial was dropped. Holding ``mid`` a little below VDD, or a discharge stack whose devices
+never see a full rail, is the next step.
