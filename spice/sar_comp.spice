@@ -35,17 +35,18 @@ xmnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 * BIAS CELL
 * Weak-inversion beta multiplier: mn2 is 8 times mn1, so the voltage across rb is
 * n*Ut*ln(8), about 75 mV at tt, and the current about 0.3 uA (it rises with temperature).
-* VBP is the gate of the PMOS mirror; the tail copies mpb at 2 : 1.
-.subckt sar_comp_bias VDD VSS PD VBP
+* VBP is the gate of the PMOS mirror; the tail copies mpb at 2 : 1. VBN (the gate of mn1)
+* feeds the sinks of the large-signal guard.
+.subckt sar_comp_bias VDD VSS PD VBP VBN
 * PD inverter for the power-down switches
 xmpdb pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdbn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS mirror, low-Vt like the tail and the injectors that copy it, L = 1 um for matching
-xmpa na VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpb VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NMOS pair 1 : 8, wide enough for weak inversion at 0.3 uA
-xmn1 na na VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 VBP na nr VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 VBP VBN nr VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * about 230 kOhm of 325 Ohm/sq poly (high_po: plain thermal noise and a real temperature
 * coefficient in ngspice, unlike xhigh_po)
 xrb nr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250
@@ -56,10 +57,13 @@ xmsu1 su1 PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 
 xmsu1b su2 PD su1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsu1c su3 PD su2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsu1d su PD su3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsu2 su na VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmsu2 su VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmsu3 VBP su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VBP decoupling: about 0.85 pF of gate. Without it the injector switch kicks VBP up by
+* 25 mV at every evaluation, and the tail, injectors and guard run at half current.
+xcbp VDD VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * power down: the NMOS mirror off, VBP at VDD (tail and injectors off), start-up held low
-xmpd1 na PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpd1 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpd2 VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpd3 su PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sar_comp_bias
@@ -67,7 +71,7 @@ xmpd3 su PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * STRONGARM CORE
 * X1 X2: drains of the pair. SP SN: StrongARM outputs, low in reset; SP rises when INP > INN.
-.subckt sar_comp_core VDD VSS INP INN EVB VBP X1 X2 SP SN
+.subckt sar_comp_core VDD VSS INP INN EVB VBP VBN X1 X2 SP SN
 * tail: 2 x the bias current (about 0.6 uA at tt), on whenever the block is powered
 xmt s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair: low-Vt for headroom at ss_cold; W = 16 um keeps it in weak inversion and its
@@ -88,6 +92,18 @@ xm4 SP SN X2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * cross-coupled NMOS: small, since they load the integrating outputs
 xm5 SN SP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm6 SP SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* large-signal guard: a small pair with a dead zone. When one input is more than about
+* 0.1 V below the other, its side carries more than the 0.75 share that the sink takes, its
+* drain rises and pulls the losing drain X to VSS. Without it the losing X, fed only by its
+* injector, outran the winning X, which the on device of the pair ties to s and its 140 fF
+* of channel (wrong decisions at +-1.2 V at ff_hot). Idle near balance, so it adds no noise.
+xmta sa VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 x bias, like the tail
+xma1 da1 INP sa sa sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.5 mV sigma, well inside the dead zone
+xma2 da2 INN sa sa sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms1 da1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 x mn1, 0.75 of the guard tail
+xms2 da2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmk1 X1 da2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 uA at 0.6 V of gate (ff_hot), twice the injector
+xmk2 X2 da1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset switches: X and the outputs to VSS while EVB is high
 xmr1 X1 EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmr2 X2 EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -95,6 +111,9 @@ xmr3 SN EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xmr4 SP EVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wiring
 cws s VSS 2f $ common source across the pair and tail
+cwsa sa VSS 1f
+cwda1 da1 VSS 1f $ guard drain to the kill device
+cwda2 da2 VSS 1f
 cwx1 X1 VSS 1.5f $ pair and injector drains
 cwx2 X2 VSS 1.5f
 cwsp SP VSS 1f
@@ -107,15 +126,16 @@ cwsn SN VSS 1f
 * evb = not (CK and not PD): low while evaluating
 xi1 VDD VSS PD pdb sar_comp_inv
 xg1 VDD VSS CK pdb evb sar_comp_nand2
-xb VDD VSS PD vbp sar_comp_bias
-xc VDD VSS INP INN evb vbp x1 x2 sp sn sar_comp_core
+xb VDD VSS PD vbp vbn sar_comp_bias
+xc VDD VSS INP INN evb vbp vbn x1 x2 sp sn sar_comp_core
 * SR latch: sp sets q, sn resets it, PD forces q = 0; both low in reset, so it holds
 xl1 VDD VSS sn PD qn q sar_comp_nor3
 xl2 VDD VSS sp q qn sar_comp_nor2
 xo1 VDD VSS qn OUTP sar_comp_inv
 xo2 VDD VSS q OUTN sar_comp_inv
 * wiring
-cwvbp vbp VSS 3f $ bias line to the tail and injectors
+cwvbp vbp VSS 3f $ bias line to the tail, injectors and guard
+cwvbn vbn VSS 2f
 cwq q VSS 1f
 cwqn qn VSS 1f
 .ends sar_comp

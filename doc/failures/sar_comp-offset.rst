@@ -7,6 +7,12 @@ What failed
   binary search over +-150 mV): 12.5 mV, about 4.4 LSB at the top plates. The aim was near or
   below 1 LSB.
 
+  With the large-signal guard and the decoupled bias line the injectors keep their full
+  current during evaluation, and the offset rose. A ramp testbench at tt (input ramped by
+  2.5 mV per decision, 16 fixed-seed mismatch samples, seeds 1 to 16) reads 16.8 mV sigma,
+  about 6.0 LSB, against 14.4 mV for the previous design with the same seeds and method. The
+  guard itself is idle near balance and adds no offset.
+
 Cause
   The pair alone (16/1 um low-Vt, 10.9 mV um in the kit) gives 3.9 mV (measured: 3.93 mV
   with no injection, 16 samples). The rest comes from the mechanism that makes the comparator
