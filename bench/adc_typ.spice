@@ -7,7 +7,7 @@
 * the frames that are judged. tjudge starts at a frame boundary well after that.
 .param tclk=62.5n tedge=0.2n
 .param tframe={32*tclk}
-.param tjudge=6u nframes=32
+.param tjudge=3.5u nframes=32
 .param tstop={tjudge+(nframes+1)*tframe}
 .param fin={1/(nframes*tframe)} amp=0.7463 vcm=0.75
 .csparam tjudge={tjudge} tstop={tstop} tframe={tframe} nframes={nframes} vdd_level={vdd}

@@ -8,7 +8,7 @@ from pathlib import Path
 from fracsar import frames as fr
 from fracsar import lut
 
-JUDGE_FROM = 6e-6
+JUDGE_FROM = 3.5e-6
 FRAMES_NEEDED = 32
 LUT_SELECT = 2
 

@@ -88,7 +88,6 @@ xdrvn vddd vss vrefp vrefn phi2 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dne
 
 .control
 set num_threads=1
-option reltol=1e-4
 tran 0.1n 30u 0 1n
 
 * HELD SAMPLES

@@ -35,7 +35,7 @@ xhold_n hold track VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.
 xhold_p hold track VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 18 um of gates
 
 * TOP-PLATE SWITCH
-xtop TOP top_gate VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; low-Vt, 1 k at ss_cold with its source on VCM
+xtop TOP top_gate VCM VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.32 ps=45.4 ; standard Vt, so a top plate near VSS leaks little while held; 32 um for 1 k at ss_cold
 
 * BOOTSTRAP
 * The bottom plate of the bootstrap capacitor doubles as the isolated p-well of every

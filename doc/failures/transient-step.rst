@@ -12,6 +12,11 @@ Cause
   steps across the quiet half of each cycle, the integration error on the floating top plates
   and in the regenerating latch reached that size.
 
+  At ff_hot the same deck still made one wrong decision at a 3.4 mV residue with the default
+  RELTOL of 1e-3, and decided it right with RELTOL 1e-4.
+
 Fix
-  The adc and adc_typ decks run with a 2 ns maximum step. Every DC input of the adc bench keeps
-  at least 0.25 LSB from a decision threshold.
+  The adc and adc_typ decks run with a 2 ns maximum step, and every bench of the project runs
+  with RELTOL 1e-4 (the options of the sign-off configuration). Every DC input of the adc bench
+  keeps 0.25 LSB from each decision threshold. A rerun of the adc bench at tt with RELTOL 1e-4
+  gave the same RAW and K in every frame as the run with the default tolerance.
