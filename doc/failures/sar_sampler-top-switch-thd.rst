@@ -21,7 +21,7 @@ third-order term.
 Fix
 ---
 
-The top-plate switch is now ``nfet_01v8_lvt``, 8 um in two fingers, about 1 kohm at
-ss_cold. The offset falls below 2 mV and THD at ss_cold is 98 dB. Its leakage matters
-only while a top plate sits near 0 V, which happens only at the first trial of a
-full-scale input.
+The top-plate switch was first made ``nfet_01v8_lvt``, 8 um in two fingers, about 1 kohm at
+ss_cold, which gave 98 dB at ss_cold. It is now a standard-Vt device of 32 um in eight fingers,
+with the same resistance and far less leakage while a top plate sits near VSS during the
+first trials of a full-scale input at the hot corners. THD at ss_cold is 91.8 dB with it.
