@@ -24,7 +24,7 @@ models, in the runs named in the README, unless a row says otherwise.
        fires on rising edges, giving the DAC about 28 ns.
      - adc bench: codes near 100 and 900 at every corner, and first_trial_settling (PHI2 to the
        first CKC edge, at least 20 ns).
-     - see table
+     - closed
    * - DR2
      - With a switched tail, the PMOS pair's headroom VDD - VCM - Vt swings 0.1 to 0.6 V over the
        corners and spreads sigma 3 to 6 times.
@@ -32,7 +32,7 @@ models, in the runs named in the README, unless a row says otherwise.
      - The integration is bounded by a tail capacitor, keeping the pair in weak or moderate
        inversion at every corner.
      - comp_noise at the five corners, and once at the crossings outside CI.
-     - see table
+     - closed
    * - DR3
      - The boosted gate sits 1.66 to 1.83 VDD above a bulk on VSS, and the discharge cascode's
        midpoint floats to VDD - Vt.
@@ -40,7 +40,7 @@ models, in the runs named in the README, unless a row says otherwise.
      - Boosted NMOS in an isolated p-well over deep n-well, the well switched to VIN while tracking
        and to VSS while holding; a PMOS holds the cascode midpoint at VDD while tracking.
      - sampler bench (no_overstress at every corner) and the planted fault with the bulk on VSS.
-     - see table
+     - open: stress 1.0002 to 1.0008 VDD
    * - DR4
      - Icarus $dist_normal returns whole numbers, so the model's comparator noise is lost or
        quantised to 1 LSB.
@@ -64,7 +64,7 @@ models, in the runs named in the README, unless a row says otherwise.
        VALID follows PWR_EN or reset.
      - adc bench startup row: PWR_EN rises at cycle 9 and reset is released at cycle 20, from
        discharged nodes.
-     - see table
+     - closed
    * - DR7
      - The LUT is chosen at 27 C, but sigma moves with temperature.
      - serious
@@ -99,7 +99,7 @@ models, in the runs named in the README, unless a row says otherwise.
      - The adc bench judges K and CORR on transistors.
      - adc bench rows repeat_count (K is 0 at x = +0.25 LSB and 17 at x = -0.25 LSB) and
        corrected_code, at every corner.
-     - see table
+     - closed
 
 Review of the plan changes
 --------------------------

@@ -34,7 +34,66 @@ Reduction", sections II and III).
 
 ## Results
 
-TABLE_PLACEHOLDER
+The CI run prints the table of every row (spec/table.md of `signoff run`) and the figures at each
+corner (spec/values.csv).
+
+![Codes of the adc_typ run at tt](doc/adc_typ_codes.png)
+
+The plot is the adc_typ run at tt on the schematic (32 frames of a slow full-scale sine, RAW and
+CORR against the input at the instant the bottom-plate switches open). ngspice's devices are
+silent in a transient, so the repeats see a noiseless comparator, K is 0 or 17, and CORR sits
+x_hat(0) = 1.42 LSB from RAW (LUT for sigma 0.75). The gain of the estimate needs the comparator's
+noise, which only the real-number model will carry.
+
+## Block figures
+
+The comparator figures below come from the comp_noise bench on the schematic (kit models, junction
+areas and estimated wire loads), run one corner at a time with `signoff sim`. The clock generator's
+gaps come from scratch decks in plain ngspice with the kit's models, with two input inverters and
+20 fF of wiring on each phase. The CI run repeats every row at every corner, and its table above is
+the record.
+
+| block | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| sar_comp | noise (LSB, estimate from .noise) | 0.579 | 0.632 | 0.550 | 0.644 | 0.566 |
+| sar_comp | decision of 0.05 LSB (ns) | 11.3 | 11.6 | 16.8 | 7.8 | 10.0 |
+| sar_comp | current at 27 decisions a frame (uA) | 4.71 | 5.81 | 4.01 | 7.95 | 4.67 |
+| sar_clkgen | PHI1E to PHI1 gap (ns) | 2.13 | 3.01 | 3.00 | 1.52 | 1.33 |
+| sar_clkgen | PHI1 to PHI2 gap (ns) | 2.12 | 3.03 | 3.00 | 1.55 | 1.35 |
+
+The comparator's offset from mismatch is 16.8 mV sigma (6.0 LSB) from 16 fixed-seed samples at tt.
+That is far above the aim of about 1 LSB, and it stands open in signoff/pending because it clips a
+full-scale tone once the model's SNDR run takes it.
+
+## Crossings
+
+Outside the corners, the shortest benches of three blocks were run once where the ranges of the
+specification cross:
+
+| block | case | result |
+|---|---|---|
+| sar_comp | ff, 125 C, 1.62 V | 0.653 LSB noise, 8.1 ns decision, no wrong decision |
+| sar_comp | ss, -40 C, 1.98 V | 0.526 LSB noise, 14.0 ns decision, no wrong decision |
+| sar_sampler | ff_hot at 1.62 V | 92.3 dB THD (lvt top-plate switch) |
+| sar_sampler | ss_cold at 1.55 V, outside the supply range | 75.8 dB THD (lvt top-plate switch) |
+| sar_clkgen | ff_hot at 1.62 V | gaps of 1.72 ns and more |
+
+The DAC driver, the array and the whole converter have not been run at the crossings yet.
+
+## Run times
+
+Wall time of one run of each bench at tt on this machine, with `signoff sim` and RELTOL 1e-4:
+
+| bench | wall time | budget in the plan |
+|---|---|---|
+| comp_noise | 47 s | 1 min |
+| sampler | 2 min 46 s | 4 min |
+| dac_inl | 0.6 s a sample, 40 samples | 0.5 min a sample |
+| adc | 5 min 28 s | 12 min |
+| adc_typ | 24 min 34 s | 15 min, missed |
+
+adc_typ misses its budget. Its 2 ns maximum step and the tighter RELTOL are both needed for right
+decisions at small residues (see the design-failure note on the whole-circuit transient).
 
 ## Running it
 
