@@ -40,7 +40,7 @@ models, in the runs named in the README, unless a row says otherwise.
      - Boosted NMOS in an isolated p-well over deep n-well, the well switched to VIN while tracking
        and to VSS while holding; a PMOS holds the cascode midpoint at VDD while tracking.
      - sampler bench (no_overstress at every corner) and the planted fault with the bulk on VSS.
-     - open: stress 1.0002 to 1.0008 VDD
+     - open: stress 1.0005 to 1.0008 VDD
    * - DR4
      - Icarus $dist_normal returns whole numbers, so the model's comparator noise is lost or
        quantised to 1 LSB.
@@ -100,6 +100,18 @@ models, in the runs named in the README, unless a row says otherwise.
      - adc bench rows repeat_count (K is 0 at x = +0.25 LSB and 17 at x = -0.25 LSB) and
        corrected_code, at every corner.
      - closed
+
+The statuses rest on the CI run of commit a37fbaf (schematic, five corners):
+
+- DR1: PHI2 to the first comparator clock is 23.95 ns at the worst corner (ss_hot), and codes near
+  100 and 900 convert right at every corner.
+- DR2: the noise estimate lies between 0.551 and 0.644 LSB over the corners, 1.17 times from
+  lowest to highest, and between 0.526 and 0.653 LSB with the two crossings run outside CI.
+- DR3: the well switching and the cascode holder are built and the fault is planted, but the
+  stress figure is 1.0005 to 1.0008 VDD, so the row and the fault stand open.
+- DR6: the first valid result after PWR_EN at cycle 9 and reset at cycle 20 is exact at every
+  corner.
+- R2: K and CORR are right on transistors at every corner.
 
 Review of the plan changes
 --------------------------

@@ -42,3 +42,8 @@ p-well of its own, tied to ``mid``, gave 1.00074 at ss_hot and 1.00021 at tt, so
 comes from the cascode's leakage against the holding PMOS rather than from the well, and the
 trial was dropped. Holding ``mid`` a little below VDD, or a discharge stack whose devices
 never see a full rail, is the next step.
+
+Since the top-plate switch became a standard-Vt device of 32 um, its larger channel couples the
+top plates into ``top_gate`` as tracking starts, and that gate now leads at every corner: 1.00065
+at tt and 1.00083 at ss_cold in the CI run. A stronger last stage on ``top_gate`` is the matching
+step there.

@@ -34,8 +34,33 @@ Reduction", sections II and III).
 
 ## Results
 
-The CI run prints the table of every row (spec/table.md of `signoff run`) and the figures at each
-corner (spec/values.csv).
+The table is spec/table.md of the CI run of commit a37fbaf on a clean clone (`bash .ci/run`,
+`signoff run` over the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold). Every figure comes from
+the schematic with the kit's models; "transistors" rows simulate the whole converter with every
+analog block as transistors and the logic as its RTL. The verdict was SIGNOFF OPEN: every failed item
+stands in signoff/pending.
+
+| row | limit | worst | where | range over the runs | status |
+|---|---|---|---|---|---|
+| comparator noise, estimate from .noise (LSB) | 0.4 to 1.0 | 0.551 | ss_cold | 0.551 to 0.644 | met |
+| comparator decisions, 0.3 mV to 1.5 V (wrong decisions) | 0 | 0 | every corner | 0 | met |
+| INL, 40 mismatch samples, schematic array (LSB) | at most 0.5 | 0.106 | tt sample 29 | 0.028 to 0.106 | met on the schematic |
+| sampler THD (dB) | at least 68 | 88.7 | ff_hot | 88.7 to 96.2 | met |
+| sampler stress (x VDD) | at most 1.0 | 1.0008 | ss_cold | 1.0005 to 1.0008 | missed at every corner |
+| VDD plus reference current at tt (uA) | at most 45 | 12.52 | tt | | met |
+| whole circuit at tt, 32 frames of a sine (LSB) | at most 1 | 0 | tt | | met |
+| whole circuit, four DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
+| first result after power enable and reset (LSB) | at most 1 | 0 | every corner | 0 | met |
+| PHI2 to the first comparator clock (ns) | at least 20 | 23.95 | ss_hot | 23.95 to 27.38 | met |
+| K on transistors at x = +-0.25 LSB (wrong frames) | 0 | 0 | every corner | 0 | met |
+| CORR against the LUT on transistors (wrong frames) | 0 | 0 | every corner | 0 | met |
+| TEST pair at +0.9 V (wrong frames) | 0 | 0 | every corner | 0 | met |
+| SNDR, SNR gain, sigma recovery, model agreement | | | | | not measured: no model yet |
+| logic bench, reset test, flow violations and slack | | | | | not measured: not built yet |
+
+Only the sampler stress row misses, by 0.05 to 0.08 % at every corner (see signoff/pending). The
+planted fault with the sampler's bulk on VSS can therefore catch nothing yet, and stands in
+signoff/pending too.
 
 ![Codes of the adc_typ run at tt](doc/adc_typ_codes.png)
 
@@ -93,7 +118,9 @@ Wall time of one run of each bench at tt on this machine, with `signoff sim` and
 | adc_typ | 24 min 34 s | 15 min, missed |
 
 adc_typ misses its budget. Its 2 ns maximum step and the tighter RELTOL are both needed for right
-decisions at small residues (see the design-failure note on the whole-circuit transient).
+decisions at small residues (see the design-failure note on the whole-circuit transient). The whole
+CI run of commit a37fbaf took 1775 s (29.6 min) on 8 cores, of which the spec check took 1576 s and
+the planted fault 190 s.
 
 ## Running it
 
