@@ -12,9 +12,8 @@ module fracsar_cosim (
   logic [4:0]  k;
   logic [13:0] corr;
 
-  // The Icarus shim of d_cosim handles ports of at most 32 bits, and stalls when an
-  // output port is driven in slices from a submodule, so the outputs are split in two
-  // vectors and gathered here.
+  // The Icarus shim of d_cosim keeps each port in one 32-bit word and stalls on a wider
+  // one, so the outputs are split in two vectors.
   fracsar_logic logic_core (
     .clk     (in_bits[6]),
     .rst_n   (in_bits[5]),

@@ -92,8 +92,10 @@ full-scale tone once the model's SNDR run takes it.
 
 ## Crossings
 
-Outside the corners, the shortest benches of three blocks were run once where the ranges of the
-specification cross:
+Outside the corners, the shortest benches of three blocks were run once on the schematic where the
+ranges of the specification cross (the comp_noise and sampler benches through `signoff sim` or scratch copies of their decks, the
+clock generator in a scratch deck of plain ngspice). The sampler rows predate its standard-Vt top-plate
+switch:
 
 | block | case | result |
 |---|---|---|
