@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+# the package of this tree, never an installed copy
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
 from fracsar import frames as fr
 from fracsar import lut
 

@@ -5,6 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+# the package of this tree, never an installed copy
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
 from fracsar import spectrum, stress
 
 SAMPLES = 64

@@ -1,4 +1,4 @@
-// Frame sequencer, SAR register, ones counter and Bayes correction of fracresidue_sar.
+// Frame sequencer, SAR register, offset calibration, ones counter and Bayes correction of fracresidue_sar.
 `timescale 1ns / 1ps
 
 module fracsar_logic
@@ -9,15 +9,19 @@ module fracsar_logic
   input  logic        pwr_en,
   input  logic        test,
   input  logic [1:0]  lut_sel,
-  input  logic        comp,      // 1 keeps the trial bit
-  output logic        sample,    // track while high
+  input  logic        comp,       // 1 keeps the trial bit
+  output logic        sample,     // track while high
   output logic        cmp_en,
-  output logic        test_mode,
+  output logic        test_mode,  // TEST path of the clock generator, also while calibrating
   output logic        pd,
   output logic [9:0]  dp,
   output logic [9:0]  dn,
   output logic        ep,
   output logic        en,
+  output logic [5:0]  trim_p,     // lifts TOPP, lowers the code by 0.5 LSB a unit
+  output logic [5:0]  trim_n,
+  output logic        dither_p,   // lifts TOPP by a quarter LSB, calibration repeats only
+  output logic        dither_n,
   output logic [9:0]  raw,
   output logic [4:0]  k,
   output logic [13:0] corr,
@@ -27,6 +31,8 @@ module fracsar_logic
   localparam logic [4:0] LAST_BIT_CYCLE = 5'd13;
   localparam logic [4:0] TAKE_CYCLE     = 5'd30;
   localparam logic [9:0] FIRST_TRIAL    = 10'b10_0000_0000;
+  localparam logic [2:0] LAST_CAL_FRAME = 3'd4;   // one coarse frame, then four vote frames
+  localparam int         TRIM_LIMIT     = 63;
 
   // SYNCHRONIZERS
   logic [1:0] run_sync;
@@ -65,26 +71,65 @@ module fracsar_logic
     else      cycle <= cycle + 5'd1;
   end
 
+  // CALIBRATION ESTIMATE
+  // The residual offset of a TEST-path frame in trim units (0.5 LSB): RAW - 511.5 from the
+  // bit cycles, refined in vote frames by the majority of the repeats. The dither puts the
+  // repeats a quarter LSB above the MSB's side of mid-scale, so a vote frame adds
+  // (above - msb), and no tested point is an exact zero.
+  logic [9:0]         sar;
+  logic [4:0]         count;
+  logic [4:0]         ones;
+  logic               above;
+  logic signed [11:0] estimate;
+
+  assign ones     = count + 5'(comp);
+  assign above    = ones > 5'(REPEATS / 2);
+  assign estimate = 12'sd2 * $signed({2'b00, sar}) - 12'sd1023;
+
+  logic signed [13:0] vote_sum;
+  logic signed [13:0] vote_total;
+  logic signed [13:0] correction;
+  logic signed [6:0]  trim;
+  logic signed [14:0] trim_next;
+  logic               calibrating;   // this frame is a calibration frame
+  logic [2:0]         cal_frame;
+
+  assign vote_total = vote_sum + 14'(estimate) + 14'($signed({1'b0, above}) - $signed({1'b0, sar[9]}));
+
+  // mean of the four vote estimates, rounded half toward zero
+  assign correction = vote_total >= 0 ? (vote_total + 14'sd1) >>> 2 : -((-vote_total + 14'sd1) >>> 2);
+
+  always_comb begin
+    if (cal_frame == 3'd0) trim_next = 15'(estimate);
+    else                   trim_next = 15'(trim) + 15'(correction);
+    if (trim_next > TRIM_LIMIT)       trim_next = 15'(TRIM_LIMIT);
+    else if (trim_next < -TRIM_LIMIT) trim_next = -15'(TRIM_LIMIT);
+  end
+
   // SEQUENCER
   // Everything that the analog blocks or the comparator see changes on the falling edge.
-  logic [9:0] sar;
-  logic [4:0] count;
   logic [1:0] lut_mode;
-  logic       sampled;     // this frame tracked the input
-  logic       changed;     // a mode input moved during this frame
-  logic       toggle;      // TEST frame with the bit-0 unit inverted
+  logic       user_test;    // this frame is a TEST frame
+  logic       sampled;      // this frame tracked, or reset its top plates in a TEST-path frame
+  logic       changed;      // a mode input moved during this frame
+  logic       toggle;       // TEST frame with the bit-0 unit inverted
   logic       flip;
+  logic       mode_moved;
+  logic       frame_good;   // the frame being taken gives VALID
+  logic [3:0] bit_index;
+  logic       next_calibrating;
+
+  logic [9:0] frame_raw;
+  logic [4:0] frame_k;
   logic       frame_ok;
   logic       frame_test;
   logic       frame_toggle;
   logic [1:0] frame_lut;
-  logic       mode_moved;
-  logic       frame_good;  // the frame being taken gives VALID
-  logic [3:0] bit_index;
 
-  assign mode_moved = (test_in != test_mode) || (lut_in != lut_mode);
-  assign frame_good = sampled & ~changed & ~mode_moved;
-  assign bit_index  = 4'(LAST_BIT_CYCLE - cycle);
+  assign mode_moved       = (test_in != user_test) || (lut_in != lut_mode);
+  assign frame_good       = sampled & ~calibrating & ~changed & ~mode_moved;
+  assign bit_index        = 4'(LAST_BIT_CYCLE - cycle);
+  assign next_calibrating = calibrating & ~(sampled & (cal_frame == LAST_CAL_FRAME));
 
   always_ff @(negedge clk or negedge run) begin
     if (!run) begin
@@ -93,12 +138,21 @@ module fracsar_logic
       sar          <= FIRST_TRIAL;
       ep           <= 1'b0;
       flip         <= 1'b0;
+      dither_p     <= 1'b0;
+      dither_n     <= 1'b0;
       count        <= '0;
       sampled      <= 1'b0;
       changed      <= 1'b0;
       test_mode    <= 1'b0;
+      user_test    <= 1'b0;
       lut_mode     <= '0;
       toggle       <= 1'b0;
+      calibrating  <= 1'b1;
+      cal_frame    <= '0;
+      vote_sum     <= '0;
+      trim         <= '0;
+      frame_raw    <= '0;
+      frame_k      <= '0;
       frame_ok     <= 1'b0;
       frame_test   <= 1'b0;
       frame_toggle <= 1'b0;
@@ -108,9 +162,6 @@ module fracsar_logic
 
       if (cycle == 5'd31) begin
         sample  <= 1'b1;
-        sar     <= FIRST_TRIAL;
-        ep      <= 1'b0;
-        flip    <= 1'b0;
         count   <= '0;
         sampled <= 1'b1;
       end
@@ -128,38 +179,64 @@ module fracsar_logic
 
       if (sampled && cycle == LAST_BIT_CYCLE) begin
         ep   <= 1'b1;
-        flip <= test_mode & toggle;
+        flip <= user_test & toggle;
+        if (calibrating && cal_frame != 3'd0) begin
+          dither_n <= sar[9];
+          dither_p <= ~sar[9];
+        end
       end
 
-      if (cycle > LAST_BIT_CYCLE && cycle <= TAKE_CYCLE) count <= count + 5'(comp);
+      if (cycle > LAST_BIT_CYCLE && cycle < TAKE_CYCLE) count <= ones;
 
+      // After the last count the DAC returns to trial 512 with E at rest, so tracking
+      // kicks the top plates by no more than VIN - VCM. RAW and K are kept for the output.
       // Mode inputs are taken here, one cycle before tracking starts, so that TEST never
       // moves together with SAMPLE at the clock generator. The TEST toggle advances only
       // after a frame that gives VALID, so valid TEST frames alternate from untoggled.
       if (cycle == TAKE_CYCLE) begin
-        cmp_en       <= 1'b0;
+        frame_raw    <= sar;
+        frame_k      <= ones;
         frame_ok     <= frame_good;
-        frame_test   <= test_mode;
+        frame_test   <= user_test;
         frame_toggle <= toggle;
         frame_lut    <= lut_mode;
-        test_mode    <= test_in;
-        lut_mode     <= lut_in;
-        toggle       <= test_in & test_mode & (toggle ^ frame_good);
-        changed      <= 1'b0;
+
+        sar      <= FIRST_TRIAL;
+        ep       <= 1'b0;
+        flip     <= 1'b0;
+        dither_p <= 1'b0;
+        dither_n <= 1'b0;
+        cmp_en   <= 1'b0;
+
+        if (sampled && calibrating) begin
+          if (cal_frame == 3'd0 || cal_frame == LAST_CAL_FRAME) trim <= 7'(trim_next);
+          if (cal_frame != 3'd0) vote_sum <= vote_total;
+          cal_frame <= cal_frame + 3'd1;
+        end
+        calibrating <= next_calibrating;
+
+        // TEST raised during calibration waits for its end.
+        test_mode <= next_calibrating | test_in;
+        user_test <= ~next_calibrating & test_in;
+        lut_mode  <= lut_in;
+        toggle    <= ~next_calibrating & test_in & user_test & (toggle ^ frame_good);
+        changed   <= 1'b0;
       end
     end
   end
 
   // DAC CONTROL
   // Bit 0 is inverted for the repeats of a toggled TEST frame.
-  assign dp = {sar[9:1], sar[0] ^ flip};
-  assign dn = ~dp;
-  assign en = run;   // N-side E rests on VREFP
+  assign dp     = {sar[9:1], sar[0] ^ flip};
+  assign dn     = ~dp;
+  assign en     = run;   // N-side E rests on VREFP
+  assign trim_p = trim > 0 ? 6'(trim) : 6'd0;
+  assign trim_n = trim < 0 ? 6'(-trim) : 6'd0;
 
   // RESULT
   logic signed [15:0] corrected;
 
-  assign corrected = $signed({2'b00, sar, 4'b0000}) - 16'(xhat(frame_lut, count));
+  assign corrected = $signed({2'b00, frame_raw, 4'b0000}) - 16'(xhat(frame_lut, frame_k));
 
   always_ff @(posedge clk or negedge run) begin
     if (!run) begin
@@ -170,13 +247,13 @@ module fracsar_logic
     end else begin
       valid <= 1'b0;
       if (cycle == TAKE_CYCLE) begin
-        raw   <= sar;
-        k     <= count;
+        raw   <= frame_raw;
+        k     <= frame_k;
         valid <= frame_ok;
-        if (frame_test)            corr <= {13'd0, frame_toggle};
-        else if (corrected < 0)    corr <= '0;
+        if (frame_test)             corr <= {13'd0, frame_toggle};
+        else if (corrected < 0)     corr <= '0;
         else if (corrected > 16383) corr <= 14'd16383;
-        else                       corr <= corrected[13:0];
+        else                        corr <= corrected[13:0];
       end
     end
   end
