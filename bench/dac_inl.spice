@@ -30,9 +30,24 @@ vbn2 bn2 0 dc {vcm} ac 0
 vbn1 bn1 0 dc {vcm} ac 0
 vbn0 bn0 0 dc {vcm} ac 0
 vbne bne 0 dc {vcm} ac 0
+* trim and dither plates, held as the drivers hold them while converting
+vbpt5 bpt5 0 dc {vcm} ac 0
+vbpt4 bpt4 0 dc {vcm} ac 0
+vbpt3 bpt3 0 dc {vcm} ac 0
+vbpt2 bpt2 0 dc {vcm} ac 0
+vbpt1 bpt1 0 dc {vcm} ac 0
+vbpt0 bpt0 0 dc {vcm} ac 0
+vbpd bpd 0 dc {vcm} ac 0
+vbnt5 bnt5 0 dc {vcm} ac 0
+vbnt4 bnt4 0 dc {vcm} ac 0
+vbnt3 bnt3 0 dc {vcm} ac 0
+vbnt2 bnt2 0 dc {vcm} ac 0
+vbnt1 bnt1 0 dc {vcm} ac 0
+vbnt0 bnt0 0 dc {vcm} ac 0
+vbnd bnd 0 dc {vcm} ac 0
 
-xarray topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpe
-+ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bne 0 sar_cdac_array
+xarray topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpe bpt5 bpt4 bpt3 bpt2 bpt1 bpt0 bpd
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bne bnt5 bnt4 bnt3 bnt2 bnt1 bnt0 bnd 0 sar_cdac_array
 
 .control
 set num_threads=1

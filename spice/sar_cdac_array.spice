@@ -7,8 +7,6 @@
 * and draws its own mismatch.
 .subckt sar_cdac_u1 T B VSS
 xc T B sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-* bottom plate and its met3 strap over field oxide
-cwb B VSS 0.35f
 .ends sar_cdac_u1
 
 .subckt sar_cdac_u2 T B VSS
@@ -78,8 +76,6 @@ xt2 T BT2 VSS sar_cdac_u4
 xt1 T BT1 VSS sar_cdac_u2
 xt0 T BT0 VSS sar_cdac_u1
 xd T BD VSS sar_cdac_u1
-* top-plate met4 mesh over the 1088 units and the run to the comparator
-cwt T VSS 191f
 .ends sar_cdac_side
 
 * ARRAY
