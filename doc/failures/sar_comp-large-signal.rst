@@ -46,3 +46,11 @@ Fix
   The crossings also decide without error: ff at 125 C and 1.62 V reads 0.653 LSB, and ss at
   -40 C and 1.98 V reads 0.526 LSB. The guard tail and the steadier bias add about 1 uA at
   tt, which leaves 0.3 uA of the 5 uA budget.
+
+  The check now runs on the comparator of comp_noise itself, whose inputs come from the
+  drivers and the array (+-512, +-256, +-128, +-4 and +-0.1 LSB, each after a reset of the
+  top plates), with both top plates moving apart around VCM as differential switching moves
+  them. A trial in which only the P side switched, so that one top plate stayed at VCM and
+  the other fell by 0.67 V, was decided wrongly at ff_hot by the first cut and at tt and
+  ff_hot with 2/1 um latch PMOS (schematic). The converter never moves one plate alone while
+  its input common mode equals VCM, but an input common mode far from VCM would.

@@ -1,5 +1,5 @@
-sar_comp: offset far above 1 LSB (open)
-=======================================
+sar_comp: offset far above 1 LSB
+================================
 
 What failed
   Offset sigma of the final block at tt, from 24 fixed-seed mismatch samples (`signoff sim
@@ -22,7 +22,18 @@ Cause
   current, were measured at 8 to 10 mV on their own.
 
 Fix
-  None yet. Options: larger and longer injectors in strong inversion (a first try with
-  regular-Vt 0.5/4 um units failed to decide at ss_cold), a smaller injection ratio (the noise
-  falls to about 0.49 LSB at a ratio of 8), or accepting the offset and keeping the full-scale
-  tone a few LSB inside the range.
+  The offset is accepted and trimmed. The architecture gained six binary groups of trim units
+  a side (+-31.5 LSB in 0.5 LSB steps) and a calibration at power-up and reset. The
+  comp_offset bench finds each sample's threshold by bisection of single decisions, computes
+  the trim that the logic loads, and measures the offset left with that trim through the
+  drivers' trim units. With the current block (latch PMOS of 2/1 um, injectors of 30 um) it
+  reads at tt, over 24 fixed-seed samples on the schematic:
+
+  ==============================  ===================
+  figure                          value
+  ==============================  ===================
+  untrimmed offset sigma          3.4 LSB (9.3 mV)
+  largest untrimmed offset        9.0 LSB
+  largest offset left after trim  0.22 LSB
+  largest drift                   0.33 LSB per 40 C
+  ==============================  ===================
