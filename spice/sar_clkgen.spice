@@ -63,15 +63,23 @@ xenb en enb VDD VSS sar_clkgen_inv
 xckc clkb enb CKC VDD VSS sar_clkgen_nor2 wn=0.84 wp=3 $ stacked pull-up drives the comparator input and its wire
 
 * PHASES
-* Each phase waits until the one it must not overlap has been low for one
-* hold delay, measured at the output pins so that the loads are included.
-* TEST lifts the PHI2 condition from PHI1E, so PHI1E still follows SAMPLE
-* while PHI2 is held high.
-xr1 phi2held tb ready1e VDD VSS sar_clkgen_nand2
-xg1e s pdb ready1e n1e VDD VSS sar_clkgen_nand3
-xo1e n1e PHI1E VDD VSS sar_clkgen_inv wn=1 wp=2 $ two sampler inputs and the wire
+* PHI1E resets the top plates from the end of the repeats, when CMP_EN falls and the DAC
+* returns to trial 512, until tracking ends. The plates are still driven then, so the
+* top plates sit on VCM before the bottom plates are released to the inputs. PHI1 and
+* PHI2 each wait until the phase they must not overlap has been low for one hold delay,
+* measured at the output pins so that the loads are included.
+xrn s ceb reset_n VDD VSS sar_clkgen_nor2
+xri reset_n reset VDD VSS sar_clkgen_inv
+xg1e reset pdb n1e VDD VSS sar_clkgen_nand2
+xo1e n1e PHI1E VDD VSS sar_clkgen_inv wn=1 wp=2 $ two sampler inputs, two driver inputs and the wire
 
-xg1 phi1eheld tb phi2heldb n1 VDD VSS sar_clkgen_nand3
+* PHI1 also needs SAMPLE, held one hold delay past its fall. Without it PHI1 and PHI2 would
+* hold each other in either state while PHI1E is high with SAMPLE low (the hold frame, and
+* cycle 30), and the operating point could start in tracking.
+xhs s s_held s_heldb VDD VSS sar_clkgen_hold
+xst s_held tb st_n VDD VSS sar_clkgen_nand2
+xsti st_n st VDD VSS sar_clkgen_inv
+xg1 phi1eheld st phi2heldb n1 VDD VSS sar_clkgen_nand3
 xo1 n1 PHI1 VDD VSS sar_clkgen_inv wn=1 wp=2 $ two sampler inputs and the wire
 
 xu s tb hold VDD VSS sar_clkgen_nand2

@@ -7,10 +7,10 @@ xphi1e_n phi1e_inv PHI1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xphi1e_p phi1e_inv PHI1E VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS
 xphi1_n phi1_inv PHI1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xphi1_p phi1_inv PHI1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; its slow fall keeps the bottom plates last to open
-xpd_n pd_inv PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
-xpd_p pd_inv PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, static
-xpdb_n pd_buf pd_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
-xpdb_p pd_buf pd_inv VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, static
+xpd_n pd_inv PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static
+xpd_p pd_inv PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static
+xpdb_n pd_buf pd_inv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; holds pd_buf on VSS against the stacked gates under track and top_enable
+xpdb_p pd_buf pd_inv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; static
 
 * TOP-PLATE GATE
 * top_gate = PHI1E and not PD. The top plates pull the switch channel by up to 0.7 V as
@@ -19,20 +19,20 @@ xte_n1 top_enable phi1e_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xte_n2 top_enable pd_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives one inverter
 xte_p1 top_series phi1e_inv VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three times the NMOS, stacked
 xte_p2 top_enable pd_buf top_series VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three times the NMOS, stacked
-xtn_n top_enable_n top_enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; fans out 4 to xtg
-xtn_p top_enable_n top_enable VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; fans out 4 to xtg
+xtn_n top_enable_n top_enable VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 34 um of xtg gates
+xtn_p top_enable_n top_enable VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 34 um of xtg gates
 xtg_n top_gate top_enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the top plates in 0.1 ns
-xtg_p top_gate top_enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; holds the gate within 0.3 mV of VDD against the channel
+xtg_p top_gate top_enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.32 ps=45.4 ; holds the gate within 0.4 mV of VDD as the top plates recover from the tracking kick
 
 * TRACK AND HOLD PHASES
 * track = PHI1 and not PD, hold is its complement. The gates they drive sit on nets that
 * swing by VIN as the switches close, so both are driven hard.
 xtr_n1 track phi1_inv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 fF load
 xtr_n2 track pd_buf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 fF load
-xtr_p1 track_series phi1_inv VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong stack holds track on VDD
-xtr_p2 track pd_buf track_series VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong stack holds track on VDD
-xhold_n hold track VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 18 um of gates
-xhold_p hold track VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 18 um of gates
+xtr_p1 track_series phi1_inv VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; holds track on VDD against the well and boost edges
+xtr_p2 track pd_buf track_series VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; holds track on VDD against the well and boost edges
+xhold_n hold track VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 44 um of gates
+xhold_p hold track VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 44 um of gates
 
 * TOP-PLATE SWITCH
 xtop TOP top_gate VCM VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=36.32 ps=45.4 ; standard Vt, so a top plate near VSS leaks little while held; 32 um for 1 k at ss_cold
@@ -44,7 +44,7 @@ xboot cap_top well sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, about ten times 
 xrefresh cap_top boost VDD cap_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges xboot well within the hold
 xlift boost pgate cap_top cap_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lifts boost within 2 ns, before the floating plates drift
 xfollow well boost VIN well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; carries the well and xboot to VIN
-xclear well hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well on VSS before PHI2 drives the plates
+xclear well hold VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; well on VSS before PHI2 drives the plates, and held there as they step
 * The well floats from hold falling until xfollow conducts, and boost charging from
 * cap_top dragged it below VSS. xprime ties it to VIN from the first moment of tracking.
 xprime well track VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ties the well to VIN while boost charges
@@ -56,29 +56,32 @@ xpark pgate track VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * mid is held at VDD while tracking, so the cascode never sees more than boost - VDD
 xcascode boost VDD mid well sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.61 as=1.74 pd=19.74 ps=13.16 ; with xdischarge, holds boost on VSS as the plates swing
 xdischarge mid hold VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; as xcascode
-xhold_mid mid hold VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; holds mid against the well rising under xcascode
+xhold_mid mid hold VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=26.32 ps=35.09 ; holds mid within 0.3 mV of VDD as the well rises under xcascode
 
 * BOTTOM-PLATE SWITCHES
-* W/L is 0.2 per unit of the group, trimmed for narrow-width and long-channel Vt so that
-* every group settles with the same 0.165 ns (within 4 %) at tt
-xs9 B9 boost VIN well sky130_fd_pr__nfet_01v8 w=15.36 l=0.15 nf=4 ad=2.2272 as=3.3408 pd=16.52 ps=24.78 ; 56 ohm on 2.97 pF
-xs8 B8 boost VIN well sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 nf=2 ad=1.1136 as=2.2272 pd=8.26 ps=16.52 ; half of xs9
-xs7 B7 boost VIN well sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 ; a quarter of xs9
-xs6 B6 boost VIN well sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.92 um plus 4 % for narrow width
-xs5 B5 boost VIN well sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 ; 0.96 um plus 10 %
-xs4 B4 boost VIN well sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 ; 0.48 um plus 29 %
-xs3 B3 boost VIN well sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width from here, L sets W/L
-xs2 B2 boost VIN well sky130_fd_pr__nfet_01v8 w=0.42 l=0.56 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L 0.8, L 7 % longer for the long-channel gain
-xs1 B1 boost VIN well sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L 0.4, L 14 % longer
-xs0 B0 boost VIN well sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L 0.2, L 19 % longer
-xse BE boost VIN well sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xs0
+* W/L is 0.2 per unit of plate capacitance, counting the routing of the drawn array (1.5
+* units per unit for groups 9 to 5, then 2.5, 3.8, 6.5, 11.7 and 9.4 for groups 4 to 0 and
+* E). A plate that lags boost as tracking starts sees boost - plate above VDD, and with
+* widths scaled by the units alone groups 2 to 0 lagged for over 1 ns.
+xs9 B9 boost VIN well sky130_fd_pr__nfet_01v8 w=22.8 l=0.15 nf=6 ad=3.306 as=4.408 pd=24.54 ps=32.72 ; 758 units
+xs8 B8 boost VIN well sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=4 ad=1.682 as=2.523 pd=12.76 ps=19.14 ; 384 units
+xs7 B7 boost VIN well sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 196 units
+xs6 B6 boost VIN well sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 ; 102 units plus 4 % for narrow width
+xs5 B5 boost VIN well sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; 54 units plus 5 %
+xs4 B4 boost VIN well sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 40 units plus 4 %
+xs3 B3 boost VIN well sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 ; 30 units plus 4 %
+xs2 B2 boost VIN well sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 26 units plus 3 %
+xs1 B1 boost VIN well sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 ; 23 units plus 3 %
+xs0 B0 boost VIN well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, 9.4 units need 0.28 um
+xse BE boost VIN well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xs0
 
 * WELL JUNCTIONS
-* Both junctions stay reverse biased, so they are modelled as their capacitance at mid bias.
+* Both junctions stay reverse biased, so they are modelled as their capacitance at mid bias,
+* written anode first.
 * The library's well diodes carry a series resistance of picoohms at these areas, and the
 * transient stalls on it at the clock edges.
-cj_well well VDD 80f ; isolated p-well, 26 um x 9 um, to its deep n-well on VDD
-cj_nwell cap_top VSS 11f ; n-well of xrefresh and xlift, 6 um x 8 um, to the substrate
+cj_well well VDD 100f ; isolated p-well, 32 um x 9 um, to its deep n-well on VDD
+cj_nwell VSS cap_top 11f ; n-well of xrefresh and xlift, 6 um x 8 um, to the substrate
 
 * WIRING
 cw_boost boost VSS 10f

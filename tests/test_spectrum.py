@@ -78,3 +78,26 @@ def test_noise_goes_to_snr_not_thd():
 def test_bad_records_raise(record):
     with pytest.raises(ValueError):
         analyze(record)
+
+
+@pytest.mark.parametrize("fourth, fifth", [(0.002, 0.0005), (0.0005, 0.002)])
+def test_fourth_and_fifth_harmonics_count(fourth, fifth):
+    # bin 7 of 64: H4 at 28 and H5 at 35, which folds to 29
+    figures = analyze(tone(harmonics=[(4, fourth), (5, fifth)]))
+    assert set(figures.harmonic_bins) >= {28, 29}
+    assert figures.thd_db == pytest.approx(-20 * np.log10(np.hypot(fourth, fifth)), abs=1e-6)
+    assert figures.sfdr_db == pytest.approx(-20 * np.log10(max(fourth, fifth)), abs=1e-6)
+
+
+def test_fifth_harmonic_of_the_sampler_record():
+    # the sampler bench's record: bin 3 of 32, H4 at 12 and H5 at 15
+    figures = analyze(tone(cycles=3, samples=32, harmonics=[(4, 0.001), (5, 0.001)]))
+    assert figures.signal_bin == 3
+    assert 12 in figures.harmonic_bins and 15 in figures.harmonic_bins
+    assert figures.thd_db == pytest.approx(-20 * np.log10(0.001 * np.sqrt(2)), abs=1e-6)
+
+
+def test_harmonics_above_the_order_are_left_out():
+    record = tone(harmonics=[(6, 0.01)])
+    assert analyze(record, harmonics=5).thd_db > 200
+    assert analyze(record, harmonics=6).thd_db == pytest.approx(40.0, abs=1e-6)

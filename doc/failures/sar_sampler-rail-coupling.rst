@@ -47,3 +47,14 @@ Since the top-plate switch became a standard-Vt device of 32 um, its larger chan
 top plates into ``top_gate`` as tracking starts, and that gate now leads at every corner: 1.00065
 at tt and 1.00083 at ss_cold in the CI run. A stronger last stage on ``top_gate`` is the matching
 step there.
+
+In the sampler bench that starts tracking from trial 512 with the comparator on the top
+plates and the drawn array, the same family of sub-millivolt excursions remains once the
+larger mechanisms are removed (see the notes on the tracking kick and the drawn array).
+At tt the ratio is 1.0008, on ``top_enable_n`` dipping 1.5 mV below VSS as tracking
+starts, because the gate of ``xtop_p`` now sits on it. Close behind are ``top_gate``
+(1.2 mV below VSS in the hold, 1.0 mV above VDD as tracking starts), the well, ``boost``
+and ``mid`` (0.3 to 0.7 mV). The well dipped 2.8 mV below VSS when the plates stepped
+during the hold, against ``xboot``, ``xclear`` and ``xcascode`` at VDD. With ``xclear``
+at 8 um it dips 0.74 mV. A local rail cannot carry the charge of the nodes it holds (see
+the note on the local rail), so these stand open.
