@@ -6,37 +6,70 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # the package of this tree, never an installed copy
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from fracsar import frames as fr
 from fracsar import lut
+from fracsar import stress
 
 ROOT = Path(__file__).resolve().parents[1]
 TCLK = 62.5e-9
 TFRAME = 32 * TCLK
 LUT_SELECT = 2
+CALIBRATION_FRAMES = 5
 
-# Tracking of the first frame starts at the falling edge in cycle 31 after the
-# sequencer leaves reset: reset is released at cycle 20, the synchronizer takes
-# two more cycles, then one whole hold frame runs.
-FIRST_TRACK = (20 + 2 + 31.5) * TCLK
+# Reset is released in cycle 20 and the synchronizer takes two more cycles. One hold
+# frame and the calibration frames follow, and the first conversion tracks from the
+# falling edge in cycle 31 of the last calibration frame.
+FIRST_TRACK = (20 + 2 + 31.5) * TCLK + CALIBRATION_FRAMES * TFRAME
 
 # DC inputs in code units, one frame each, each 0.25 LSB from every threshold, then
-# the TEST pair at +0.9 V
-DC_INPUTS = (100.25, 900.75, 511.75, 512.25)
+# the TEST pair at +0.9 V. The third frame steps over 88 % of the range.
+DC_INPUTS = (100.25, 900.75, 2.25, 1020.75, 511.75, 512.25)
 TEST_VOLTS = 0.9
+INPUT_RAMP = 30e-9
 FRAMES = len(DC_INPUTS) + 3
+# devices whose sustained stress the whole circuit prints: both samplers and the comparator's pair
+STRESSED = (("xdut.xsp", None), ("xdut.xsn", None), ("xdut.xcomp.xc", ("xm1", "xm2")))
+ERROR_PATTERN = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                           r"Unable to open|Too (few|many) parameters")
 
 
 def input_steps():
-    """Differential input per frame, changed in the middle of each conversion."""
+    """Differential input per frame, changed in the middle of each conversion.
+
+    Each change ramps in 30 ns (50 V/us a side at full scale). With a step of 1 ns the
+    sampler's well sat 1.5 mV below VSS just after the step (ss_cold), through the junctions
+    of the open switches.
+    """
     levels = [(value - fr.CODE_OFFSET) * fr.LSB for value in DC_INPUTS] + [TEST_VOLTS]
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels[1:], start=1):
         change = FIRST_TRACK + (index - 1) * TFRAME + TFRAME / 2
-        points += [(change, points[-1][1]), (change + 1e-9, level)]
+        points += [(change, points[-1][1]), (change + INPUT_RAMP, level)]
     return points
+
+
+def stress_text(folder):
+    """Every line that the stress measurement reads: cells, top netlist and the deck's own."""
+    return "\n".join(Path(path).read_text() for path in
+                     (os.environ["SIGNOFF_NETLIST"], folder / "fracsar_top.spice", folder / "adc_frame.spice"))
+
+
+def stress_nodes(folder):
+    nodes = set()
+    for path, names in STRESSED:
+        nodes.update(stress.nodes_to_save(stress_text(folder), path, names))
+    nodes.update(("xdut.topp", "xdut.topn"))
+    return sorted(nodes)
+
+
+def vector_lines(command, nodes):
+    vectors = [f"v({node})" for node in nodes]
+    return command + " " + "\n+ ".join(" ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8))
 
 
 def deck(folder, vdd):
@@ -50,73 +83,41 @@ def deck(folder, vdd):
     # ngspice lowers the case of a sim_args path, so the compiled logic is linked here.
     top = re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./fracsar_cosim.vvp"]', top)
     (folder / "fracsar_top.spice").write_text(top)
+    (folder / "adc_frame.spice").write_text((ROOT / "bench/adc_frame.spice").read_text())
     link = folder / "fracsar_cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build/rtl/fracsar_cosim.vvp")
-    return f"""* adc: start-up, DC inputs and TEST pair
+    nodes = stress_nodes(folder)
+    return f"""* adc: start-up, calibration, DC inputs and TEST pair
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include fracsar_top.spice
-
-* SUPPLIES FROM DISCHARGED NODES
-vdd_src vdd_src 0 pwl(0 0 100n {vdd})
-rvdd vdd_src vdd 0.5
-vss vss 0 0
-vrefp_src vrefp_src 0 pwl(0 0 100n 1.5)
-rrefp vrefp_src vrefp 50
-vrefn_src vrefn_src 0 0
-rrefn vrefn_src vrefn 50
-vcm_src vcm_src 0 pwl(0 0 100n 0.75)
-rcm vcm_src vcm 50
+.include adc_frame.spice
 
 * INPUT
 vinp_src inp_src 0 pwl({positive})
-rinp inp_src inp 100
 vinn_src inn_src 0 pwl({negative})
-rinn inn_src inn 100
-cinp inp vss 2p
-cinn inn vss 2p
 
 * CONTROL
 * power enable rises in cycle 9, reset is released in cycle 20
-vclk_src clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {TCLK / 2 - 0.2e-9:.6e} {TCLK:.6e})
-rclk clk_src clk 50
 vpwr_src pwr_src 0 pwl(0 0 {9.25 * TCLK:.6e} 0 {9.25 * TCLK + 0.2e-9:.6e} {vdd})
-rpwr pwr_src pwr_en 1k
 vrst_src rst_src 0 pwl(0 0 {20.25 * TCLK:.6e} 0 {20.25 * TCLK + 0.2e-9:.6e} {vdd})
-rrst rst_src rst_n 1k
 vtest_src test_src 0 pwl(0 0 {test_rise:.6e} 0 {test_rise + 0.2e-9:.6e} {vdd})
-rtest test_src test 1k
-vlut1 lut_sel1 0 {vdd}
-vlut0 lut_sel0 0 0
-
-xdut vdd vss vrefp vrefn vcm inp inn clk rst_n pwr_en test lut_sel1 lut_sel0
-+ raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 k4 k3 k2 k1 k0
-+ corr13 corr12 corr11 corr10 corr9 corr8 corr7 corr6 corr5 corr4 corr3 corr2 corr1 corr0 valid
-+ fracsar_top
-cl_valid valid vss 5f
 
 .control
-set num_threads=1
-save v(valid) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0)
-+ v(k4) v(k3) v(k2) v(k1) v(k0) v(corr13) v(corr12) v(corr11) v(corr10) v(corr9) v(corr8) v(corr7)
-+ v(corr6) v(corr5) v(corr4) v(corr3) v(corr2) v(corr1) v(corr0)
-+ v(xdut.phi1) v(xdut.phi2) v(xdut.ckc) v(inp_src) v(inn_src)
+save v(xdut.phi2) v(xdut.ckc)
+{vector_lines("save", nodes)}
 tran 2n {stop:.6e}
 meas tran phi2_rise when v(xdut.phi2)={vdd / 2} rise=1 from={ckc_from:.6e}
 meas tran ckc_rise when v(xdut.ckc)={vdd / 2} rise=1 from={ckc_from:.6e}
 let phi2_to_ckc_ns = (ckc_rise - phi2_rise)*1e9
 print phi2_to_ckc_ns
-linearize v(xdut.phi1) v(inp_src) v(inn_src) v(valid)
-+ v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0)
-+ v(k4) v(k3) v(k2) v(k1) v(k0) v(corr13) v(corr12) v(corr11) v(corr10) v(corr9) v(corr8) v(corr7)
-+ v(corr6) v(corr5) v(corr4) v(corr3) v(corr2) v(corr1) v(corr0)
 set wr_singlescale
 set wr_vecnames
-wrdata adc.dat v(xdut.phi1) v(inp_src) v(inn_src) v(valid)
-+ v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0)
-+ v(k4) v(k3) v(k2) v(k1) v(k0) v(corr13) v(corr12) v(corr11) v(corr10) v(corr9) v(corr8) v(corr7)
-+ v(corr6) v(corr5) v(corr4) v(corr3) v(corr2) v(corr1) v(corr0)
+* stress on the simulator's own time points, so that no short excursion is smoothed away
+{vector_lines("wrdata adc_stress.dat", nodes)}
+linearize $readback
+wrdata adc.dat $readback
 .endc
 .end
 """
@@ -126,8 +127,9 @@ def simulate(folder, vdd):
     path = folder / "adc.sp"
     path.write_text(deck(folder, vdd))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "adc.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
+    output = done.stdout + done.stderr
+    (folder / "adc.log").write_text(output)
+    if done.returncode != 0 or ERROR_PATTERN.search(output):
         raise RuntimeError(f"ngspice failed; see {folder / 'adc.log'}")
     match = re.search(r"(?m)^phi2_to_ckc_ns\s*=\s*(\S+)", done.stdout)
     if not match:
@@ -135,44 +137,76 @@ def simulate(folder, vdd):
     return float(match[1])
 
 
+def calibration(table, vdd, found):
+    """TEST-path frames before the first VALID, and the trim in units (positive lifts TOPP)."""
+    level = vdd / 2
+    time = fr.column(table, "time")
+    end = found[0].valid_time if found else time[-1]
+    falls = fr.crossings(time, fr.column(table, "v(xdut.phi1e)"), level, rising=False)
+    test_mode = fr.column(table, "v(xdut.test_mode)")
+    frames = sum(1 for fall in falls if fall < end and np.interp(fall, time, test_mode) > level)
+    index = int(np.searchsorted(time, end))
+    index = min(index, time.size - 1)
+    trim = fr.word(table, "xdut.tp", 6, index, level) - fr.word(table, "xdut.tn", 6, index, level)
+    return frames, trim
+
+
 def judge(table, vdd):
     """Figures of the transistor run, by frame: DC inputs first, then the TEST pair."""
     found = fr.frames(table, vdd)
+    frames, trim = calibration(table, vdd, found)
+    figures = {"frames_valid": len(found), "calibration_frames": frames, "trim_units": trim}
     if not found:
-        return {"startup_error_lsb": 1023, "frames_valid": 0}
-    entries = lut.quantized_tables()[LUT_SELECT]
-    figures = {"frames_valid": len(found)}
+        figures.update(startup_error_lsb=1023, code_error_lsb=1023, k_errors=len(DC_INPUTS),
+                       corr_errors=len(DC_INPUTS), test_errors=2)
+        return figures
+    checked = fr.check(table, found, lut.quantized_tables()[LUT_SELECT])
 
-    # start-up: the first VALID must come within four frames and be right
-    first = found[0]
-    in_time = first.valid_time < FIRST_TRACK + 4 * TFRAME
-    v_first = fr.code_units(fr.input_at(table, first.sample_time))
-    figures["startup_error_lsb"] = abs(first.raw - fr.ideal_code(v_first)) if in_time else 1023
+    # start-up: the first VALID must come within four frames of the calibration's end and be right
+    first = checked[0]
+    in_time = first.frame.valid_time < FIRST_TRACK + 4 * TFRAME
+    figures["startup_error_lsb"] = first.code_error if in_time else 1023
 
-    dc = found[:len(DC_INPUTS)]
-    errors, k_errors, corr_errors = [], 0, 0
-    for frame in dc:
-        v = fr.code_units(fr.input_at(table, frame.sample_time))
-        errors.append(abs(frame.raw - fr.ideal_code(v)))
-        residue = frame.raw - v
+    dc = checked[:len(DC_INPUTS)]
+    errors = [item.code_error for item in dc] + [1023] * (len(DC_INPUTS) - len(dc))
+    k_errors = len(DC_INPUTS) - len(dc)
+    for item in dc:
+        residue = item.frame.raw - item.v
         # A noiseless comparator counts no ones above a positive residue and 17 below a negative one.
-        k_errors += frame.k != (0 if residue > 0 else lut.REPEATS)
-        corr_errors += frame.corr != lut.corrected_code(frame.raw, frame.k, entries)
-        print(f"dc_frame: v = {v:.3f}, raw = {frame.raw}, k = {frame.k}, corr = {frame.corr}", file=sys.stderr)
-    if len(dc) < len(DC_INPUTS):
-        errors.append(1023)
-        k_errors += len(DC_INPUTS) - len(dc)
+        k_errors += item.frame.k != (0 if residue > 0 else lut.REPEATS)
+        print(f"dc_frame: v = {item.v:.3f}, raw = {item.frame.raw}, k = {item.frame.k}, corr = {item.frame.corr}",
+              file=sys.stderr)
     figures["code_error_lsb"] = max(errors)
     figures["k_errors"] = k_errors
-    figures["corr_errors"] = corr_errors
+    figures["corr_errors"] = sum(not item.corr_right for item in dc) + len(DC_INPUTS) - len(dc)
 
     # TEST pair: the frame in which TEST rose gives no VALID, the next is untoggled
-    pair = found[len(DC_INPUTS):len(DC_INPUTS) + 2]
+    pair = [item.frame for item in checked[len(DC_INPUTS):len(DC_INPUTS) + 2]]
     test_errors = 2 - len(pair)
     for index, frame in enumerate(pair):
         test_errors += frame.raw not in (511, 512) or frame.corr != index
         print(f"test_frame: raw = {frame.raw}, k = {frame.k}, corr = {frame.corr}", file=sys.stderr)
     figures["test_errors"] = test_errors
+    return figures
+
+
+def stress_figures(folder, vdd):
+    """Sustained stress over VDD of the samplers and of the comparator's input pair, and the top plates' reach."""
+    table = fr.read_table(folder / "adc_stress.dat")
+    text = stress_text(folder)
+    figures = {}
+    for (path, names), label in zip(STRESSED, ("sampler_p", "sampler_n", "comparator_pair")):
+        found = stress.instance_stresses(text, path, table, names).devices
+        if not found:
+            raise RuntimeError(f"no device found under {path}")
+        worst = found[0]
+        figures[f"{label}_stress_ratio"] = worst.volts / vdd
+        print(f"stress {label}: {worst.device} {worst.terminals[0]}-{worst.terminals[1]} "
+              f"({worst.nodes[0]} to {worst.nodes[1]}) {worst.volts:.5f} V from {worst.time * 1e6:.4f} us", file=sys.stderr)
+    figures["stress_ratio"] = max(figures[f"{label}_stress_ratio"] for label in ("sampler_p", "sampler_n", "comparator_pair"))
+    time, nodes = stress.node_waveforms(table)
+    figures["top_plate_high_v"] = max(float(np.max(nodes[top])) for top in ("xdut.topp", "xdut.topn"))
+    figures["top_plate_low_v"] = min(float(np.min(nodes[top])) for top in ("xdut.topp", "xdut.topn"))
     return figures
 
 
@@ -182,6 +216,7 @@ def main():
     phi2_to_ckc = simulate(folder, vdd)
     figures = judge(fr.read_table(folder / "adc.dat"), vdd)
     figures["phi2_to_ckc_ns"] = phi2_to_ckc
+    figures.update(stress_figures(folder, vdd))
     for name, value in figures.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

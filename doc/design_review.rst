@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-A second reading of the plan added two cases (R1 and R2). Each serious case has a test or run, and
+A second reading of the plan added two cases (R1 and R2), the review of the first whole circuit
+added R3 to R8, and the review of the offset trim T1 to T5. Each serious case has a test or run, and
 the status below says what that run shows now. Figures come from the schematic with the kit's
 models, in the runs named in the README, unless a row says otherwise.
 
@@ -29,8 +30,8 @@ models, in the runs named in the README, unless a row says otherwise.
      - With a switched tail, the PMOS pair's headroom VDD - VCM - Vt swings 0.1 to 0.6 V over the
        corners and spreads sigma 3 to 6 times.
      - serious
-     - The integration is bounded by a tail capacitor, keeping the pair in weak or moderate
-       inversion at every corner.
+     - The tail is current-limited, fed from a bias cell with its own start-up, and injectors
+       shorten the integration, so the pair stays in weak or moderate inversion at every corner.
      - comp_noise at the five corners, and once at the crossings outside CI.
      - closed
    * - DR3
@@ -40,7 +41,7 @@ models, in the runs named in the README, unless a row says otherwise.
      - Boosted NMOS in an isolated p-well over deep n-well, the well switched to VIN while tracking
        and to VSS while holding; a PMOS holds the cascode midpoint at VDD while tracking.
      - sampler bench (no_overstress at every corner) and the planted fault with the bulk on VSS.
-     - open: stress 1.0005 to 1.0008 VDD
+     - open: stress 1.0001 to 1.0002 VDD
    * - DR4
      - Icarus $dist_normal returns whole numbers, so the model's comparator noise is lost or
        quantised to 1 LSB.
@@ -76,8 +77,8 @@ models, in the runs named in the README, unless a row says otherwise.
      - The CI budget left out the extraction of the drawn array.
      - minor
      - The extraction is measured when the array is first drawn and gets its own budget line.
-     - CI prints the wall time of each bench.
-     - open: the array is not drawn
+     - CI prints the wall time of each bench, and the README gives the extraction its own line.
+     - closed: the extraction takes 1.6 s
    * - DR9
      - Twelve plate nets were named for eleven capacitor groups.
      - minor
@@ -90,8 +91,9 @@ models, in the runs named in the README, unless a row says otherwise.
      - serious
      - sar_comp gets an offset budget from a mismatch run, and the model's SNDR run takes the
        worst offset.
-     - Comparator mismatch samples feeding the model's sndr row.
-     - open: the model is not built
+     - comp_offset (20 fixed-seed samples at tt) for the offset after the trim; the model's sndr
+       row for the worst offset.
+     - partly covered: the trim is built and comparator_offset is met; the model is not built
    * - R2
      - With E misconnected, RAW stays right and only K and CORR go wrong, and no transistor row
        judged them.
@@ -101,17 +103,90 @@ models, in the runs named in the README, unless a row says otherwise.
        corrected_code, at every corner.
      - closed
 
-The statuses rest on the CI run of commit a37fbaf (schematic, five corners):
-
-- DR1: PHI2 to the first comparator clock is 23.95 ns at the worst corner (ss_hot), and codes near
-  100 and 900 convert right at every corner.
-- DR2: the noise estimate lies between 0.551 and 0.644 LSB over the corners, 1.17 times from
-  lowest to highest, and between 0.526 and 0.653 LSB with the two crossings run outside CI.
-- DR3: the well switching and the cascode holder are built and the fault is planted, but the
-  stress figure is 1.0005 to 1.0008 VDD, so the row and the fault stand open.
-- DR6: the first valid result after PWR_EN at cycle 9 and reset at cycle 20 is exact at every
-  corner.
-- R2: K and CORR are right on transistors at every corner.
+   * - R3
+     - The DAC kept the last code until tracking, so after a large step the plates kicked the top
+       plates through the top-plate switch (1.88 V at ss_cold, 2.08 V with the drawn array).
+     - serious
+     - The logic returns the DAC to trial 512 with E at rest at the falling edge in cycle 30, and
+       sar_clkgen raises PHI1E at that edge, so the top plates are reset while the drivers still
+       hold the bottom plates.
+     - sampler bench (each tracking from trial 512 after full-scale holds of both signs, sar_comp
+       on the top plates), and the adc bench's whole_circuit_stress row and top-plate reach.
+     - fixed in the sequence; the stress rows stay open (R4)
+   * - R4
+     - no_overstress missed by 0.05 to 0.08 %: top_gate and mid rode past their rails.
+     - serious
+     - Stronger holding devices on top_gate, mid, track and pd_buf. A local rail was tried and
+       dropped (it sagged 90 to 100 mV at every tracking start).
+     - sampler bench at every corner, THD included.
+     - open: 1.0001 to 1.0002 VDD, at the level of the simulator's tolerance
+   * - R5
+     - The stress measurement read only subcircuit instances and skipped other elements silently.
+     - serious
+     - It reads every element (MOS, MIM, resistors, capacitors, diodes) and fails on a line that
+       it cannot read. The capacitors that stand for well junctions are judged against 5.0 V.
+     - tests of python/fracsar/stress.py, and the sampler bench.
+     - closed
+   * - R6
+     - comp_noise reset the top plates with ideal switches and drove ideal bottom plates; the
+       sampler bench left the comparator off the top plates.
+     - serious
+     - Both benches use the project's samplers, drivers, array, comparator and clock generator,
+       with every signal through a source impedance with real edges.
+     - comp_noise and sampler at every corner.
+     - closed
+   * - R7
+     - Untested post script, one-order worst picks, THD blind to H4 and H5, an ungated CORR check,
+       ngspice errors on stderr unread, a Makefile that rewrote the committed LUT package, and a
+       supply figure that a signed current could lower.
+     - serious
+     - Tests with known answers, both orders and garbled inputs; the corrected_code_typ row; stderr
+       scanned; only `make lut` writes the package; the supply figure adds magnitudes.
+     - pytest.
+     - closed
+   * - R8
+     - Comments of sar_comp disagreed with the netlist (injector ratio, guard offset, VBP
+       decoupling, start-up current, guard sinks).
+     - minor
+     - Each comment corrected against an operating-point run.
+     - Reading, and the runs named in the comments.
+     - closed
+   * - T1
+     - A noiseless comparator gives K = 0 or 17, so a trim from x_hat(K) leaves up to 1 LSB, and
+       every trim element moves the threshold by a multiple of 0.5 LSB.
+     - serious
+     - Coarse trim from RAW alone, then four vote frames whose repeats test a quarter LSB above or
+       below mid-scale through the dither unit, as the MSB decided.
+     - tests/test_calibration.py (RTL against python/fracsar/calibration.py), comp_offset, and the
+       adc bench's calibration at every corner.
+     - closed
+   * - T2
+     - A model that calibrates its own offset converts at about zero and hides the clipping.
+     - serious
+     - The model calibrates, then moves its offset by the whole budget toward code 0.
+     - sndr row at every corner.
+     - open: the model is not built
+   * - T3
+     - Calibration noise leaves 0.34 LSB rms from one conversion, and the offset drifts with
+       temperature by up to 2.4 LSB.
+     - serious
+     - Calibration averages four vote frames. The drift came from the latch PMOS, which were made 2/1 um,
+       and comp_offset holds 0.5 LSB of drift per 40 C.
+     - comp_offset (drift per 40 C) and the model over many power-ups (calibration noise).
+     - partly covered: offset_drift is met; the calibration noise needs the model (P1)
+   * - T4
+     - The logic's outputs outgrew the 32-bit port of the co-simulation shim.
+     - serious
+     - One input port and three output ports (drive, trim, results) of 26, 14 and 30 bits.
+     - Every whole-circuit run.
+     - closed
+   * - T5
+     - The CPU budget overran with twelve transistor frames in adc and calibration in comp_offset.
+     - serious
+     - Whole-circuit decks with KLU and device bypass; comp_offset finds thresholds by bisection
+       of single decisions; mismatch runs at tt.
+     - CI prints every bench's wall time, and the README keeps the sum of CPU minutes.
+     - closed for CI; comp_offset takes about 17 s a sample against 15 s
 
 Review of the plan changes
 --------------------------
@@ -157,3 +232,63 @@ comparator clock gating held.
        threshold of the bit cycles and the repeats.
      - adc bench, and one run at tt with RELTOL 1e-4 outside CI.
      - fixed
+
+Review of the changed plan
+--------------------------
+
+The plan changed in five points during this work: PHI1E rises at the falling edge in cycle 30
+with CMP_EN falling, the sampling instant is the fall of PHI1E, the calibration algorithm is
+written out (one coarse and four vote frames), the whole-circuit decks run with KLU and device
+bypass, and the supply figure adds the magnitudes of every source's current. One reviewer with
+only the specification and the changed plan worked the frame's edges, start-up, mode changes
+and the calibration in numpy, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 14 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - With comparator noise the calibration leaves a residual whose 99.87th percentile is 0.80
+       to 1.20 LSB at sigma 0.55 to 1.0 (200,000 power-ups in numpy), more than the 0.5 LSB that
+       the budget keeps for calibration noise, and at sigma 1.0 the SNDR falls below 59 dB.
+     - serious
+     - Use the count K rather than its majority, and more comparisons at the tested points.
+       Within the limit of six calibration frames the bit cycles of the vote frames could also
+       serve as votes. To be decided with the model, which measures it.
+     - The model's calibration over many power-ups at the corner's sigma, and the sndr row.
+     - open: the model is not built
+   * - P2
+     - PHI1E falls only when SAMPLE has fallen and CMP_EN has risen, so a late CMP_EN could shorten
+       the lead of the top plates.
+     - minor
+     - None needed: PHI1 falls one hold delay after PHI1E falls, because its gate takes PHI1E
+       through a hold cell, and both logic outputs come from flip-flops on the same edge.
+     - sampler bench (top_lead_ns at every corner).
+     - closed
+   * - P3
+     - Adding magnitudes about doubles the reference share of the supply budget (VREFP sources
+       what VREFN sinks).
+     - minor
+     - The budget line for the references is raised to about 27 uA; the total stays within 45 uA.
+     - adc_typ supply_ua, with each source printed.
+     - closed: 33.8 uA at tt
+   * - P4
+     - At RELTOL 1e-4 a comparator threshold can move by up to 0.4 LSB, which the whole-circuit
+       decisions at 0.25 LSB residues and the 1 LSB model agreement leave little room for.
+     - minor
+     - Keep the DC inputs 0.25 LSB from every threshold, judge TEST frames by RAW and the toggle
+       flag only, and rerun adc once at RELTOL 1e-5 when the model agreement row is built.
+     - adc bench at every corner.
+     - open: the rerun at 1e-5 belongs to the model's issue
+   * - P5
+     - The CPU time of adc and comp_offset was not shown to fit.
+     - minor
+     - Measure the assembled runs on one thread and recount.
+     - CI wall times and CPU minutes in the README.
+     - closed

@@ -21,20 +21,29 @@ def load(name):
 adc = load("adc")
 
 
-def table_of(results, inputs):
-    """A read-back table with one VALID per frame, each sampling its own DC input."""
-    time = np.arange(0, adc.FIRST_TRACK + 9 * adc.TFRAME, 2e-9)
-    table = {"time": time, "v(xdut.phi1)": np.zeros_like(time), "v(valid)": np.zeros_like(time),
+def table_of(results, inputs, trim=-5, calibration_frames=5):
+    """A read-back table with calibration frames, then one VALID per frame, each sampling its own DC input."""
+    time = np.arange(0, adc.FIRST_TRACK + 11 * adc.TFRAME, 2e-9)
+    table = {"time": time, "v(xdut.phi1e)": np.zeros_like(time),
+             "v(xdut.test_mode)": np.zeros_like(time), "v(valid)": np.zeros_like(time),
              "v(inp_src)": np.full_like(time, 0.75), "v(inn_src)": np.full_like(time, 0.75)}
-    for name, bits in (("raw", 10), ("k", 5), ("corr", 14)):
+    for name, bits in (("raw", 10), ("k", 5), ("corr", 14), ("xdut.tp", 6), ("xdut.tn", 6)):
         for bit in range(bits):
             table[f"v({name}{bit})"] = np.zeros_like(time)
+    for frame in range(calibration_frames):
+        track = adc.FIRST_TRACK - (calibration_frames - frame) * adc.TFRAME
+        table["v(xdut.test_mode)"][(time > track - adc.TCLK) & (time < track + adc.TFRAME - adc.TCLK)] = VDD
+        table["v(xdut.phi1e)"][(time > track) & (time < track + 3.5 * adc.TCLK)] = VDD
+        if frame == 0:
+            side = "xdut.tp" if trim > 0 else "xdut.tn"
+            for bit in range(6):
+                table[f"v({side}{bit})"][time > track + adc.TFRAME] = VDD * ((abs(trim) >> bit) & 1)
     for index, ((raw, k, corr), volts) in enumerate(zip(results, inputs)):
         track = adc.FIRST_TRACK + index * adc.TFRAME
         window = (time >= track) & (time < track + adc.TFRAME)
         table["v(inp_src)"][window] = 0.75 + volts / 2
         table["v(inn_src)"][window] = 0.75 - volts / 2
-        table["v(xdut.phi1)"][(time > track) & (time < track + 4 * adc.TCLK)] = VDD
+        table["v(xdut.phi1e)"][(time > track) & (time < track + 3.5 * adc.TCLK)] = VDD
         valid = track + 31.5 * adc.TCLK
         for name, value, bits in (("raw", raw, 10), ("k", k, 5), ("corr", corr, 14)):
             for bit in range(bits):
@@ -58,15 +67,22 @@ def good_frames():
 
 def test_right_frames_give_zero_errors():
     figures = adc.judge(table_of(*good_frames()), VDD)
-    assert figures == {"frames_valid": 6, "startup_error_lsb": 0, "code_error_lsb": 0, "k_errors": 0,
-                       "corr_errors": 0, "test_errors": 0}
+    assert figures == {"frames_valid": 8, "calibration_frames": 5, "trim_units": -5, "startup_error_lsb": 0,
+                       "code_error_lsb": 0, "k_errors": 0, "corr_errors": 0, "test_errors": 0}
+
+
+def test_calibration_frames_and_trim_of_either_sign():
+    figures = adc.judge(table_of(*good_frames(), trim=37, calibration_frames=3), VDD)
+    assert (figures["calibration_frames"], figures["trim_units"]) == (3, 37)
+    figures = adc.judge(table_of(*good_frames(), trim=-1, calibration_frames=6), VDD)
+    assert (figures["calibration_frames"], figures["trim_units"]) == (6, -1)
 
 
 def test_each_kind_of_error_is_counted():
     results, inputs = good_frames()
     results[1] = (results[1][0] + 2, results[1][1], results[1][2])
     results[2] = (results[2][0], lut.REPEATS - results[2][1], results[2][2])
-    results[5] = (512, 0, 0)
+    results[7] = (512, 0, 0)
     figures = adc.judge(table_of(results, inputs), VDD)
     assert figures["code_error_lsb"] == 2
     assert figures["k_errors"] == 1
@@ -87,10 +103,19 @@ def test_no_valid_fails_start_up():
 
 def test_missing_frames_count_as_errors():
     results, inputs = good_frames()
-    figures = adc.judge(table_of(results[:3], inputs[:3]), VDD)
+    figures = adc.judge(table_of(results[:5], inputs[:5]), VDD)
     assert figures["code_error_lsb"] == 1023
     assert figures["k_errors"] == 1
+    assert figures["corr_errors"] == 1
     assert figures["test_errors"] == 2
+
+
+def test_worst_code_error_in_both_orders():
+    for first, second in ((1, 4), (4, 1)):
+        results, inputs = good_frames()
+        results[0] = (results[0][0] + first, results[0][1], results[0][2])
+        results[3] = (results[3][0] - second, results[3][1], results[3][2])
+        assert adc.judge(table_of(results, inputs), VDD)["code_error_lsb"] == 4
 
 
 def test_input_steps_land_between_samples():
@@ -100,3 +125,16 @@ def test_input_steps_land_between_samples():
     for time, _ in steps[1:]:
         phase = (time - adc.FIRST_TRACK) % adc.TFRAME
         assert 4 * adc.TCLK < phase < adc.TFRAME - adc.TCLK
+
+
+def test_stress_nodes_reach_samplers_pair_and_top_plates(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text()
+                             for cell in ("sar_sampler", "sar_dac_drv", "sar_cdac_array", "sar_comp", "sar_clkgen")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    (tmp_path / "fracsar_top.spice").write_text((ROOT / "spice" / "fracsar_top.spice").read_text())
+    (tmp_path / "adc_frame.spice").write_text((ROOT / "bench" / "adc_frame.spice").read_text())
+    nodes = adc.stress_nodes(tmp_path)
+    for node in ("xdut.xsp.boost", "xdut.xsn.well", "xdut.xcomp.xc.s", "xdut.xcomp.x1", "xdut.topp", "xdut.topn", "inp"):
+        assert node in nodes
+    assert not any(node.startswith("xdut.xcomp.xc.xm3") for node in nodes)

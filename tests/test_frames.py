@@ -17,14 +17,14 @@ def write_table(path, columns):
 def synthetic(raw_codes, k_counts, corr_codes):
     """VALID pulses at 2, 4, 6 us, each sampled by a PHI1 fall 1.75 us earlier."""
     time = np.arange(0, 8e-6, 1e-9)
-    columns = {"time": time, "v(xdut.phi1)": np.zeros_like(time), "v(valid)": np.zeros_like(time),
+    columns = {"time": time, "v(xdut.phi1e)": np.zeros_like(time), "v(valid)": np.zeros_like(time),
                "v(inp_src)": 0.75 + 0.1 * np.sin(2 * np.pi * 1e5 * time), "v(inn_src)": np.full_like(time, 0.75)}
     for name, bits in (("raw", 10), ("k", 5), ("corr", 14)):
         for bit in range(bits):
             columns[f"v({name}{bit})"] = np.zeros_like(time)
     for index, (raw, k, corr) in enumerate(zip(raw_codes, k_counts, corr_codes)):
         start = 2e-6 * (index + 1)
-        columns["v(phi1)".replace("phi1", "xdut.phi1")][(time > start - 2e-6) & (time < start - 1.75e-6)] = VDD
+        columns["v(xdut.phi1e)"][(time > start - 2e-6) & (time < start - 1.75e-6)] = VDD
         hold = (time >= start - 0.5e-6) & (time < start + 1.5e-6)
         for name, value, bits in (("raw", raw, 10), ("k", k, 5), ("corr", corr, 14)):
             for bit in range(bits):
@@ -83,3 +83,41 @@ def test_missing_table_and_column_fail(tmp_path):
     write_table(path, {"time": [0.0, 1.0]})
     with pytest.raises(ValueError):
         fr.frames(fr.read_table(path), VDD)
+
+
+def test_check_reads_input_error_and_corr(tmp_path):
+    from fracsar import lut
+
+    entries = lut.quantized_tables()[2]
+    path = tmp_path / "run.dat"
+    write_table(path, synthetic([613, 1, 1022], [0, 17, 9], [lut.corrected_code(613, 0, entries), 5, 3]))
+    table = fr.read_table(path)
+    checked = fr.check(table, fr.frames(table, VDD), entries)
+    assert [item.corr_right for item in checked] == [True, False, False]
+    for item in checked:
+        expected = fr.code_units(fr.input_at(table, item.frame.sample_time))
+        assert item.v == pytest.approx(expected)
+        assert item.code_error == abs(item.frame.raw - fr.ideal_code(expected))
+
+
+def test_supply_current_adds_magnitudes_of_either_sign():
+    assert fr.supply_current({"vdd": 10.0, "vrefp": 2.0, "vcm": -0.5}) == 12.5
+    assert fr.supply_current({"vdd": 10.0, "vrefp": -2.0, "vcm": 0.5}) == 12.5
+    assert fr.supply_current({"vdd": -10.0}) == 10.0
+
+
+def test_supply_current_refuses_nothing_or_nan():
+    with pytest.raises(ValueError):
+        fr.supply_current({})
+    with pytest.raises(ValueError):
+        fr.supply_current({"vdd": math.nan})
+
+
+def test_sampling_instant_is_the_top_plate_opening(tmp_path):
+    path = tmp_path / "run.dat"
+    columns = synthetic([613], [0], [9785])
+    # PHI1 opens the bottom plates 2 ns after PHI1E opens the top plates
+    columns["v(xdut.phi1)"] = np.roll(columns["v(xdut.phi1e)"], 2)
+    write_table(path, columns)
+    found = fr.frames(fr.read_table(path), VDD)
+    assert round(found[0].sample_time * 1e9) == 250

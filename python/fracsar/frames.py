@@ -15,7 +15,7 @@ CORR_BITS = 14
 @dataclasses.dataclass
 class Frame:
     valid_time: float    # rising edge of VALID
-    sample_time: float   # last fall of PHI1 before it, or nan
+    sample_time: float   # last fall of PHI1E before it, or nan
     raw: int
     k: int
     corr: int
@@ -64,8 +64,12 @@ def word(table, prefix, bits, at_index, level):
     return value
 
 
-def frames(table, vdd, sample_node="v(xdut.phi1)"):
-    """Results at the middle of each VALID pulse, with the instant that the frame sampled."""
+def frames(table, vdd, sample_node="v(xdut.phi1e)"):
+    """Results at the middle of each VALID pulse, with the instant that the frame sampled.
+
+    The top-plate switches open at the fall of PHI1E and fix the charge of the array, so
+    that instant, not the later opening of the bottom plates, is the sampling instant.
+    """
     time = column(table, "time")
     level = vdd / 2
     valid = column(table, "v(valid)")
@@ -99,3 +103,37 @@ def input_at(table, instant, positive="v(inp_src)", negative="v(inn_src)"):
     if not time[0] <= instant <= time[-1]:
         raise ValueError(f"the instant {instant:g} s lies outside the record")
     return float(np.interp(instant, time, column(table, positive)) - np.interp(instant, time, column(table, negative)))
+
+
+@dataclasses.dataclass
+class Checked:
+    frame: Frame
+    v: float            # input in code units at the instant the bottom plates opened
+    code_error: int     # |RAW - ideal code|
+    corr_right: bool    # CORR equals 16 RAW - x_hat(K) of the LUT, saturated
+
+
+def check(table, found, entries):
+    """Each frame's input, its raw-code error and whether its CORR follows the LUT entries."""
+    from fracsar import lut
+
+    checked = []
+    for frame in found:
+        v = code_units(input_at(table, frame.sample_time))
+        checked.append(Checked(frame, v, abs(frame.raw - ideal_code(v)),
+                               frame.corr == lut.corrected_code(frame.raw, frame.k, entries)))
+    return checked
+
+
+def supply_current(currents):
+    """VDD plus reference current: the sum of the magnitudes of each source's average.
+
+    A source that takes charge back on average still loads its supply, so no current can
+    lower the figure.
+    """
+    if not currents:
+        raise ValueError("no supply current was given")
+    for name, value in currents.items():
+        if not math.isfinite(value):
+            raise ValueError(f"the current of {name} is not a number")
+    return sum(abs(value) for value in currents.values())
