@@ -173,7 +173,8 @@ models, in the runs named in the README, unless a row says otherwise.
      - Calibration averages four vote frames. The drift came from the latch PMOS, which were made 2/1 um,
        and comp_offset holds 0.5 LSB of drift per 40 C.
      - comp_offset (drift per 40 C) and the model over many power-ups (calibration noise).
-     - partly covered: offset_drift is met; the calibration noise needs the model (P1)
+     - open: offset_drift 0.56 LSB per 40 C at worst (20 samples); the calibration noise needs
+       the model (P1)
    * - T4
      - The logic's outputs outgrew the 32-bit port of the co-simulation shim.
      - serious

@@ -50,5 +50,14 @@ Fix
   worst residual          0.22 LSB            0.22 LSB
   ======================  ==================  ===================
 
-  The drift therefore stays within 0.5 LSB over 60 C in every sample, where the first cut
-  needed a recalibration every 31 C.
+  On the schematic array the drift therefore stayed within 0.5 LSB over 60 C in every
+  sample, where the first cut needed a recalibration every 31 C.
+
+  The CI run of the 2/1 um latch on the drawn array (20 fixed-seed samples at tt,
+  comp_offset) read a worst drift of 0.56 LSB per 40 C, on a sample with 11.7 LSB of
+  untrimmed offset, and two more samples at 0.48. A
+  larger latch PMOS made it worse on the same seeds: 4/1 um gave 1.01 LSB per 40 C (offset
+  sigma 5.2 LSB) and 3/2 um 1.45. The larger latch loads the integrating drains, so the
+  integration runs longer and the share of the other devices changes with temperature too.
+  The offset_drift row therefore stays open at 0.56 LSB per 40 C, with 2/1 um kept. A
+  calibration then holds 0.5 LSB over 36 C in the worst sample.

@@ -58,3 +58,13 @@ and ``mid`` (0.3 to 0.7 mV). The well dipped 2.8 mV below VSS when the plates st
 during the hold, against ``xboot``, ``xclear`` and ``xcascode`` at VDD. With ``xclear``
 at 8 um it dips 0.74 mV. A local rail cannot carry the charge of the nodes it holds (see
 the note on the local rail), so these stand open.
+
+With the top plates reset from cycle 30 and ``xtop_p`` removed, the excursions were taken
+down in steps, each run in the sampler bench at ss_cold and then at the five corners:
+``xhold_mid`` from 4 to 24 um (``mid``), ``xtg_p`` from 8 to 32 um (``top_gate`` as the top
+plates recover from the tracking kick), the track pull-up stack from 4 to 16 um, and the
+PD buffer that holds ``pd_buf`` from 0.42 to 4 um. The ratio fell from 1.0009 to 1.0001 to
+1.0002 over the corners. A further step (``xclear`` 16 um, ``xtg_p`` 48 um) moved the
+worst pair to ``xlift`` and ``pgate`` at the same level and raised the hold leakage at
+ff_hot from 19 to 23 uA, so it was not kept. What is left is 0.2 to 0.4 mV for just over
+1 ns, close to the simulator's tolerance, and the row stays open with that figure.

@@ -20,109 +20,173 @@ Reduction", sections II and III).
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| INP, INN | in | differential input, 3.0 Vpp full scale around VCM (1 LSB = 2.93 mV) |
-| VREFP, VREFN, VCM | in | 1.5 V, 0 V and 0.75 V from outside the IP |
-| CLK | in | 16 MHz; one conversion every 32 cycles |
-| RST_N, PWR_EN | in | reset and power enable; PWR_EN low leaves only leakage |
-| TEST, LUT_SEL[1:0] | in | test mode for the sigma fit, and the LUT for sigma 0.4, 0.55, 0.75 or 1.0 LSB |
-| RAW[9:0] | out | raw SAR code |
-| K[4:0] | out | ones among the 17 repeated comparisons |
-| CORR[13:0] | out | 16 RAW - x_hat(K), saturated, 4 fraction bits; in TEST, CORR[0] is the toggle flag |
-| VALID | out | high for one cycle with each result |
+| pin | direction | type | function |
+|---|---|---|---|
+| VDD, VSS | supply | power | 1.62 to 1.98 V and ground |
+| INP, INN | in | analog | differential input, 3.0 Vpp full scale around VCM (1 LSB = 2.93 mV) |
+| VREFP, VREFN, VCM | in | analog | 1.5 V, 0 V and 0.75 V from outside the IP |
+| CLK | in | digital | 16 MHz, one conversion every 32 cycles |
+| RST_N, PWR_EN | in | digital | reset and power enable; PWR_EN low leaves only leakage |
+| TEST, LUT_SEL[1:0] | in | digital | test mode for the sigma fit, and the LUT for sigma 0.4, 0.55, 0.75 or 1.0 LSB |
+| RAW[9:0] | out | digital | raw SAR code |
+| K[4:0] | out | digital | ones among the 17 repeated comparisons |
+| CORR[13:0] | out | digital | 16 RAW - x_hat(K), saturated, 4 fraction bits; in TEST, CORR[0] is the toggle flag |
+| VALID | out | digital | high for one cycle with each result |
+
+## Operation
+
+A frame is 32 CLK cycles. The bottom plates track the inputs for four cycles while the top plates sit
+on VCM, the top-plate switches open first (PHI1E), the bottom-plate switches a hold delay later
+(PHI1), and trial 512 is applied (PHI2). Ten bit cycles and 17 repeats at the final code follow. At
+the falling edge in cycle 30 the DAC returns to trial 512 with E at rest and PHI1E rises, so the top
+plates are reset to VCM while the drivers still hold the bottom plates, and the next tracking kicks
+them by no more than VIN - VCM.
+
+After PWR_EN rises or reset is released, one hold frame charges the bootstrap capacitors and five
+TEST-path frames calibrate the comparator's offset. The first frame sets the trim from RAW alone
+(2 RAW - 1023 units of 0.5 LSB, on the side that the sign picks). In the four vote frames the dither
+unit moves the repeats a quarter LSB above or below mid-scale, as the MSB decided, and the mean of
+their estimates (2 RAW - 1023 plus the repeats' majority minus the MSB) corrects the trim once. With a
+silent comparator the trim leaves at most 0.25 LSB. The first VALID comes at the end of the seventh
+frame after the run flag rises. The offset drifts with temperature, so a reset must recalibrate after
+a temperature change of 36 C (the worst of 20 mismatch samples, see Results).
 
 ## Results
 
-The table is spec/table.md of the CI run of commit a37fbaf on a clean clone (`bash .ci/run`,
-`signoff run` over the five corners tt, ss_hot, ss_cold, ff_hot and ff_cold). Every figure comes from
-the schematic with the kit's models; "transistors" rows simulate the whole converter with every
-analog block as transistors and the logic as its RTL. The verdict was SIGNOFF OPEN: every failed item
-stands in signoff/pending.
+The tables are spec/table.md and spec/values.csv of the CI run of commit fe151ae on a clean clone
+(`bash .ci/run` with an empty HOME, `signoff run` over the five corners tt, ss_hot, ss_cold, ff_hot
+and ff_cold). The comparator, sampler, drivers and clock generator are simulated from their
+schematics with the kit's models; the capacitor array is the extracted layout in every bench that
+holds it. "Transistors" rows simulate the whole converter with every analog block as transistors and
+the logic as its RTL. That run ended in SIGNOFF FAIL, because the offset_drift row, missed there for
+the first time, was not yet in signoff/pending. It has been listed since, and the design is unchanged.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| comparator noise, estimate from .noise (LSB) | 0.4 to 1.0 | 0.551 | ss_cold | 0.551 to 0.644 | met |
-| comparator decisions, 0.3 mV to 1.5 V (wrong decisions) | 0 | 0 | every corner | 0 | met |
-| INL, 40 mismatch samples, schematic array (LSB) | at most 0.5 | 0.106 | tt sample 29 | 0.028 to 0.106 | met on the schematic |
-| sampler THD (dB) | at least 68 | 88.7 | ff_hot | 88.7 to 96.2 | met |
-| sampler stress (x VDD) | at most 1.0 | 1.0008 | ss_cold | 1.0005 to 1.0008 | missed at every corner |
-| VDD plus reference current at tt (uA) | at most 45 | 12.52 | tt | | met |
-| whole circuit at tt, 32 frames of a sine (LSB) | at most 1 | 0 | tt | | met |
-| whole circuit, four DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
+| comparator noise, estimate from .noise (LSB) | 0.4 to 1.0 | 0.540 | ss_cold | 0.540 to 0.691 | met |
+| INL, 40 mismatch samples, extracted array (LSB) | at most 0.5 | 0.095 | tt sample 24 | 0.027 to 0.095 | met |
+| sampler THD (dB) | at least 68 | 91.7 | ss_cold | 91.7 to 101.6 | met |
+| sampler stress (x VDD) | at most 1.0 | 1.00024 | ss_cold | 1.00013 to 1.00024 | missed at every corner |
+| VDD plus reference current at tt (uA) | at most 45 | 34.1 | tt | | met |
+| whole circuit at tt, 12 frames of a full-scale sine (LSB) | at most 1 | 1 | tt | | met |
+| CORR of the sine frames against the LUT (wrong frames) | 0 | 0 | tt | | met |
+| whole circuit, six DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
 | first result after power enable and reset (LSB) | at most 1 | 0 | every corner | 0 | met |
-| PHI2 to the first comparator clock (ns) | at least 20 | 23.95 | ss_hot | 23.95 to 27.38 | met |
+| calibration frames | at most 6 | 5 | every corner | 5 | met |
+| PHI2 to the first comparator clock (ns) | at least 20 | 24.03 | ss_hot | 24.03 to 27.42 | met |
 | K on transistors at x = +-0.25 LSB (wrong frames) | 0 | 0 | every corner | 0 | met |
 | CORR against the LUT on transistors (wrong frames) | 0 | 0 | every corner | 0 | met |
 | TEST pair at +0.9 V (wrong frames) | 0 | 0 | every corner | 0 | met |
+| stress of the samplers and the comparator's pair in the whole circuit (x VDD) | at most 1.0 | 1.00082 | ss_hot | 1.00019 to 1.00082 | missed at every corner |
+| comparator decisions, 0.3 mV to 1.5 V (wrong decisions) | 0 | 0 | every corner | 0 | met |
+| comparator offset after the trim, 20 samples at tt (LSB) | at most 0.5 | 0.469 | tt sample 3 | 0.031 to 0.469 | met |
+| comparator offset drift, 20 samples at tt (LSB per 40 C) | at most 0.5 | 0.560 | tt sample 3 | 0.037 to 0.560 | missed in one sample |
 | SNDR, SNR gain, sigma recovery, model agreement | | | | | not measured: no model yet |
 | logic bench, reset test, flow violations and slack | | | | | not measured: not built yet |
 
-Only the sampler stress row misses, by 0.05 to 0.08 % at every corner (see signoff/pending). The
-planted fault with the sampler's bulk on VSS can therefore catch nothing yet, and stands in
-signoff/pending too.
+The three missed rows stand in signoff/pending with their figures. The two stress rows miss by 0.02 %
+(sampler bench) and 0.08 % (whole circuit): internal nodes of the sampler (top_gate, the well, pgate,
+mid, track) ride 0.2 to 1.5 mV past their rails for just over 1 ns. At that level the figure is near
+the simulator's own tolerance (RELTOL 1e-4 is 0.2 mV at 1.8 V). The attempts are in the
+design-failure notes on the sampler. The planted fault with the sampler's bulk on VSS can therefore
+catch nothing yet, and stands in signoff/pending too. The drift row misses in one of 20 samples, whose
+untrimmed offset is 11.7 LSB, and the attempts are in the note on the offset drift.
+
+The sampler's well junctions, the isolated p-well to its deep n-well at VDD and the n-well under
+xrefresh and xlift to the substrate, are reverse-biased junctions rather than 1.8 V devices, so the
+sampler bench reports them against 5.0 V as a separate figure (0.595 to 0.657 of it over the
+corners). The kit gives no breakdown figure for these parasitic junctions; the nearest stated bound
+is the 0 to 5.0 V range over which its diode models, well diodes included, are valid (SKY130 PDK
+documentation, Device Details, section Diodes). The n-well reaches VIN + 0.92 VDD, up to 3.3 V, which
+no 1.8 V limit could judge.
+
+The supply figure adds the magnitudes of each source's average current over twelve whole frames:
+VDD 6.96 uA, VREFP 13.59 uA, VREFN 13.55 uA (sunk) and VCM 0.0004 uA. VREFN sinks about what VREFP
+sources, because conventional switching charges the plates from one reference and discharges them into
+the other. Logic power is not in it, and no logic power figure exists yet.
 
 ![Codes of the adc_typ run at tt](doc/adc_typ_codes.png)
 
-The plot is the adc_typ run at tt on the schematic (32 frames of a slow full-scale sine, RAW and
-CORR against the input at the instant the bottom-plate switches open). ngspice's devices are
-silent in a transient, so the repeats see a noiseless comparator, K is 0 or 17, and CORR sits
-x_hat(0) = 1.42 LSB from RAW (LUT for sigma 0.75). The gain of the estimate needs the comparator's
-noise, which only the real-number model will carry.
+The plot is the adc_typ run of the same CI run at tt (12 frames of a full-scale sine after the hold
+and calibration frames, RAW and CORR against the input at the fall of PHI1E, when the top plates
+open and fix the charge). ngspice's devices are silent in a transient, so the repeats see a
+noiseless comparator, K is 0 or 17, and CORR sits x_hat(0) = 23/16 = 1.44 LSB from RAW (the LUT for
+sigma 0.75). The gain of the estimate needs the comparator's noise, which only the real-number model
+will carry. The RAW error of 1 LSB is a sample 0.03 LSB from a threshold on the steepest part of the
+sine.
 
 ## Block figures
 
-The comparator figures below come from the comp_noise bench on the schematic (kit models, junction
-areas and estimated wire loads), run one corner at a time with `signoff sim`. The clock generator's
-gaps come from scratch decks in plain ngspice with the kit's models, with two input inverters and
-20 fF of wiring on each phase. The CI run repeats every row at every corner, and its table above is
-the record.
+Each figure below is from the same CI run (schematic, extracted array).
 
 | block | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| sar_comp | noise (LSB, estimate from .noise) | 0.579 | 0.632 | 0.550 | 0.644 | 0.566 |
-| sar_comp | decision of 0.05 LSB (ns) | 11.3 | 11.6 | 16.8 | 7.8 | 10.0 |
-| sar_comp | current at 27 decisions a frame (uA) | 4.71 | 5.81 | 4.01 | 7.95 | 4.67 |
-| sar_clkgen | PHI1E to PHI1 gap (ns) | 2.13 | 3.01 | 3.00 | 1.52 | 1.33 |
-| sar_clkgen | PHI1 to PHI2 gap (ns) | 2.12 | 3.03 | 3.00 | 1.55 | 1.35 |
+| sar_comp | noise (LSB, estimate from .noise) | 0.558 | 0.613 | 0.540 | 0.691 | 0.545 |
+| sar_comp | decision of 0.05 LSB (ns) | 14.8 | 15.5 | 21.4 | 10.8 | 13.1 |
+| sar_comp | current at 27 decisions a frame (uA) | 4.64 | 5.04 | 3.09 | 8.06 | 4.79 |
+| sar_sampler | THD (dB) | 97.2 | 101.6 | 91.7 | 95.7 | 95.2 |
+| sar_sampler | top plates open before the bottom plates (ns) | 1.99 | 3.01 | 2.97 | 1.56 | 1.36 |
+| sar_sampler | current of both samplers (uA) | 0.73 | 0.91 | 0.60 | 19.0 | 0.78 |
+| whole circuit | highest top plate (V) | 1.41 | 1.42 | 1.52 | 1.40 | 1.39 |
+| whole circuit | lowest top plate (V) | -0.023 | 0.000 | -0.066 | 0.000 | -0.153 |
+| whole circuit | comparator pair stress (x VDD) | 0.78 | 0.87 | 0.93 | 0.70 | 0.72 |
 
-The comparator's offset from mismatch is 16.8 mV sigma (6.0 LSB) from 16 fixed-seed samples at tt.
-That is far above the aim of about 1 LSB, and it stands open in signoff/pending because it clips a
-full-scale tone once the model's SNDR run takes it.
+The comparator's untrimmed offset is 5.2 LSB sigma, at most 11.7 LSB, over the 20 samples of
+comp_offset, well inside the trim range of +-31.5 LSB. The samplers' current at ff_hot is leakage of
+the holding devices in the hold. The extracted array's top plates carry 6.42 pF (TOPP) and 6.41 pF
+(TOPN) against 6.12 pF in the schematic, of which 0.908 and 0.910 is in the sampled groups (dac_inl at
+tt without mismatch, extracted against schematic).
 
 ## Crossings
 
-Outside the corners, the shortest benches of three blocks were run once on the schematic where the
-ranges of the specification cross (the comp_noise and sampler benches through `signoff sim` or scratch copies of their decks, the
-clock generator in a scratch deck of plain ngspice). The sampler rows predate its standard-Vt top-plate
-switch:
+Outside the corners, the shortest bench of each block and the adc bench were run once where the
+ranges of the specification cross, each with `signoff sim` on a scratch copy of the configuration
+that adds the crossing as a corner. The comp_noise rows come from the runs made while the comparator
+was designed, on its final netlist; the sampler and adc rows are from the final netlists with the
+extracted array.
 
-| block | case | result |
+| case | bench | result |
 |---|---|---|
-| sar_comp | ff, 125 C, 1.62 V | 0.653 LSB noise, 8.1 ns decision, no wrong decision |
-| sar_comp | ss, -40 C, 1.98 V | 0.526 LSB noise, 14.0 ns decision, no wrong decision |
-| sar_sampler | ff_hot at 1.62 V | 92.3 dB THD (lvt top-plate switch) |
-| sar_sampler | ss_cold at 1.55 V, outside the supply range | 75.8 dB THD (lvt top-plate switch) |
-| sar_clkgen | ff_hot at 1.62 V | gaps of 1.72 ns and more |
+| ss, -40 C, 1.98 V | comp_noise | 0.510 LSB, decision 17.7 ns, no wrong decision |
+| ff, 125 C, 1.62 V | comp_noise | 0.617 LSB, decision 11.1 ns, no wrong decision |
+| ss, 125 C and -40 C, low passives | comp_noise | 0.559 and 0.500 LSB, no wrong decision |
+| ff, 125 C and -40 C, high passives | comp_noise | 0.641 and 0.534 LSB, one wrong decision each (the check at -512 LSB) |
+| ss, -40 C, 1.98 V | sampler | THD 102.4 dB, stress 1.0002 VDD |
+| ff, 125 C, 1.62 V | sampler | THD 96.4 dB, stress 1.0002 VDD |
+| ss, -40 C, 1.98 V | adc | every DC, K, CORR, TEST and start-up row right, trim 0 in 5 frames, stress 1.0005 VDD, lowest top plate -0.30 V |
+| ff, 125 C, 1.62 V | adc | every row right, stress 1.0004 VDD |
+| ss, -40 C, 1.62 V, low passives | adc | every row right, stress 1.0007 VDD |
+| ff, 125 C, 1.98 V, high passives | adc | every row right, stress 1.0002 VDD |
 
-The DAC driver, the array and the whole converter have not been run at the crossings yet.
+The adc runs exercise the drivers, the array and the clock generator with the rest of the
+converter, and their PHI2-to-comparator-clock time is 25.2 to 26.6 ns. The array was not run alone at
+the crossings: its units scale together with the capacitor corner, which the five corners already
+span. The comparator's wrong decision at ff with high passives stands open in signoff/pending: the
+high bias resistor lowers the current, and at -512 LSB the latch has not flipped when CK falls. The
+first cut failed the same way. The converter never applies -512 LSB with both plates so far apart,
+because its top plates start from VCM, and every adc run above decided right.
 
 ## Run times
 
-Wall time of one run of each bench at tt on this machine, with `signoff sim` and RELTOL 1e-4:
+Wall time of one run of each bench in the CI run of fe151ae, with eight runs sharing the eight cores
+and every ngspice run on one thread:
 
-| bench | wall time | budget in the plan |
+| bench | wall time a run | budget in the plan |
 |---|---|---|
-| comp_noise | 47 s | 1 min |
-| sampler | 2 min 46 s | 4 min |
-| dac_inl | 0.6 s a sample, 40 samples | 0.5 min a sample |
-| adc | 5 min 28 s | 12 min |
-| adc_typ | 24 min 34 s | 15 min, missed |
+| comp_noise | 64 to 79 s | 1 min, missed under the CI load |
+| comp_offset | 21 to 31 s a sample, 20 samples | 15 s a sample, missed |
+| sampler | 3 min 44 s to 4 min 51 s | 4 min, missed at three corners |
+| dac_inl | 0.4 s a sample, 40 samples | 0.5 min a sample |
+| adc | 10 min 6 s to 12 min 44 s | 15 min |
+| adc_typ | 12 min 56 s | 10 min, missed |
+| extraction of the drawn array | 1.6 s (`signoff extract`, capacitance only) | its own line, measured when first drawn |
 
-adc_typ misses its budget. Its 2 ns maximum step and the tighter RELTOL are both needed for right
-decisions at small residues (see the design-failure note on the whole-circuit transient). The whole
-CI run of commit a37fbaf took 1775 s (29.6 min) on 8 cores, of which the spec check took 1576 s and
-the planted fault 190 s.
+Run alone, adc_typ took 10 min 36 s and comp_offset about 17 s a sample. adc_typ needs the hold frame
+and five calibration frames before its twelve judged frames, and comp_offset runs at RELTOL 1e-5,
+because at 1e-4 a single comparator threshold moved by up to 0.4 LSB with the time step (see the
+note on decision numerics). The whole CI run took 23.0 min of wall time and 128 CPU minutes (user
+time) up to the end of the models configuration, where it stopped on the unlisted drift row.
+
 
 ## Running it
 
@@ -131,13 +195,16 @@ Two commands run the converter and its tests, from the project's root:
 - `make adc` simulates the whole converter at the typical corner (every analog block as
   transistors, the logic as its RTL in ngspice through d_cosim) and plots its codes to
   build/adc_typ/codes.png.
-- `make check` builds the LUT package and the logic, runs the Python tests, runs `signoff run` on
-  every configuration in signoff/, and prints signoff/pending. This is what CI runs (.ci/run).
+- `make check` installs the Python packages, builds the logic and the array's layout, runs the
+  Python tests, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. This is what CI runs (.ci/run).
+- `make lut` rewrites the committed LUT package from python/fracsar/lut.py; nothing else writes it,
+  and a test compares the two.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45
 with d_cosim and the Icarus shim, Icarus Verilog 13, and the SKY130 PDK under $PDK_ROOT. Python 3.11
-needs numpy, scipy, matplotlib and pytest; .ci/run installs them and the package itself
-(`pip install -e .`).
+needs numpy, scipy, matplotlib and pytest, which `make setup` (called by both commands) installs with
+pip. The benches and tests always import the package of their own tree (python/), never an installed
+copy. The layout is drawn by $PYTHON_EXE, a Python with the klayout module.
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every check
 that failed stands in signoff/pending, which lists the figures not met yet and the parts not built
@@ -149,8 +216,9 @@ yet.
 |---|---|
 | spice/ | one block a file, and fracsar_top.spice, which joins them with the logic |
 | rtl/ | the logic, its d_cosim wrapper, and the LUT package generated by python/fracsar/lut.py |
-| python/fracsar/ | LUT generator, spectra, INL, stress and frame read-back |
+| python/fracsar/ | LUT generator, calibration, spectra, INL, offset search, stress and frame read-back |
 | bench/ | ngspice decks, their post scripts and the adc command bench |
-| signoff/ | configuration, the copy of the locked limits, and pending |
-| tests/ | pytest, and the planted faults in tests/faults/ |
-| doc/ | design review table and design-failure notes |
+| layout/ | the array's layout script |
+| signoff/ | the models configuration, the array's analog configuration, the copy of the locked limits, and pending |
+| tests/ | pytest, the logic's calibration testbench, and the planted faults in tests/faults/ |
+| doc/ | design review table, design-failure notes, plots |
