@@ -53,13 +53,15 @@ a temperature change of 36 C (the worst of 20 mismatch samples, see Results).
 
 ## Results
 
-The tables are spec/table.md and spec/values.csv of the CI run of commit fe151ae on a clean clone
+The tables are spec/table.md and spec/values.csv of the CI run of commit 61d65fd on a clean clone
 (`bash .ci/run` with an empty HOME, `signoff run` over the five corners tt, ss_hot, ss_cold, ff_hot
 and ff_cold). The comparator, sampler, drivers and clock generator are simulated from their
 schematics with the kit's models; the capacitor array is the extracted layout in every bench that
 holds it. "Transistors" rows simulate the whole converter with every analog block as transistors and
-the logic as its RTL. That run ended in SIGNOFF FAIL, because the offset_drift row, missed there for
-the first time, was not yet in signoff/pending. It has been listed since, and the design is unchanged.
+the logic as its RTL. That run ended in SIGNOFF OPEN for fracresidue_sar, every failed item standing
+in signoff/pending, and in SIGNOFF PASS for sar_cdac_array. The figures of this table and of the
+block table below read the same, to the digits printed, as in the CI run of fe151ae that the previous
+edition gave; the design has not changed since.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
@@ -168,25 +170,34 @@ because its top plates start from VCM, and every adc run above decided right.
 
 ## Run times
 
-Wall time of one run of each bench in the CI run of fe151ae, with eight runs sharing the eight cores
-and every ngspice run on one thread:
+Wall time of one run of each bench in the CI run of 61d65fd, with eight runs sharing the eight cores
+and every ngspice run on one thread, read from the times of the files in each run folder:
 
 | bench | wall time a run | budget in the plan |
 |---|---|---|
-| comp_noise | 64 to 79 s | 1 min, missed under the CI load |
-| comp_offset | 21 to 31 s a sample, 20 samples | 15 s a sample, missed |
-| sampler | 3 min 44 s to 4 min 51 s | 4 min, missed at three corners |
-| dac_inl | 0.4 s a sample, 40 samples | 0.5 min a sample |
-| adc | 10 min 6 s to 12 min 44 s | 15 min |
-| adc_typ | 12 min 56 s | 10 min, missed |
-| extraction of the drawn array | 1.6 s (`signoff extract`, capacitance only) | its own line, measured when first drawn |
+| comp_noise | 63 to 75 s | 1 min, missed under the CI load |
+| comp_offset | 20 to 34 s a sample, 20 samples | 15 s a sample, missed |
+| sampler | 4 min 10 s to 5 min 14 s | 4 min, missed at every corner |
+| dac_inl | 1 s or less a sample, 40 samples | 0.5 min a sample |
+| adc | 9 min 57 s to 11 min 56 s | 15 min |
+| adc_typ | 14 min 34 s | 10 min, missed |
+| sampler with the planted bulk fault (one run) | 4 min 41 s | |
+| extraction of the drawn array | 2 s (`signoff extract`, capacitance only, as signoff's pex step printed it) | its own line |
 
 Run alone, adc_typ took 10 min 36 s and comp_offset about 17 s a sample. adc_typ needs the hold frame
 and five calibration frames before its twelve judged frames, and comp_offset runs at RELTOL 1e-5,
 because at 1e-4 a single comparator threshold moved by up to 0.4 LSB with the time step (see the
-note on decision numerics). The whole CI run took 23.0 min of wall time and 128 CPU minutes (user
-time) up to the end of the models configuration, where it stopped on the unlisted drift row.
+note on decision numerics). A scratch run of the whole converter measured 17 to 19 s of CPU for each
+simulated microsecond, with about 70 % of the time points within 2.5 ns of a clock edge; a larger
+TMAX saved 5 % of the iterations and Gear integration was 29 % slower, so neither was taken. Each
+comp_offset sample spends 5 to 7 s expanding the netlist with its mismatch before its 19 to 27
+single decisions.
 
+The whole CI run of 61d65fd took 1340 s (22.3 min) of wall time, against 30 min, and 131.1 CPU
+minutes of user time plus 1.4 of system time, against 150, as `times` printed them at its end. The
+CI run that landed commit 32c84ab, with the same design, took 1874 s, over the 30 min. The wall time
+moves with the order in which signoff starts its runs (the order of the rows, locked limits first)
+and with the load of the machine, so the 30 min are not held with a margin.
 
 ## Running it
 
