@@ -89,8 +89,14 @@ edition gave; the design has not changed since.
 The three missed rows stand in signoff/pending with their figures. The two stress rows miss by 0.02 %
 (sampler bench) and 0.08 % (whole circuit): internal nodes of the sampler (top_gate, the well, pgate,
 mid, track) ride 0.2 to 1.5 mV past their rails for just over 1 ns. At that level the figure is near
-the simulator's own tolerance (RELTOL 1e-4 is 0.2 mV at 1.8 V). The attempts are in the
-design-failure notes on the sampler. The planted fault with the sampler's bulk on VSS can therefore
+the simulator's own tolerance (RELTOL 1e-4 is 0.2 mV at 1.8 V). In the whole circuit of the same CI
+run (transistors), the worst excursion at tt, ss_hot and ss_cold comes 4 to 6.5 ns after PHI1E falls:
+trial 512 swings the top plates (0.68 V at ss_hot) after a DC input near an end of the range, and
+top_gate, held at VSS, follows them about 2 mV below VSS for about 2 ns; at ss_hot, looked at as a
+waveform, it also overshoots VDD by 54 mV for 0.2 ns as PHI1E falls, too short for the row's 1 ns. At
+ff_hot the worst pair is boost against pgate 3.3 ns after PHI1E falls, and at ff_cold top_gate during
+the bit trials (stress reports of the adc bench only). The attempts are in the design-failure notes
+on the sampler. The planted fault with the sampler's bulk on VSS can therefore
 catch nothing yet, and stands in signoff/pending too. The drift row misses in one of 20 samples, whose
 untrimmed offset is 11.7 LSB, and the attempts are in the note on the offset drift.
 
