@@ -7,9 +7,11 @@ RTL := rtl/fracsar_lut_pkg.sv rtl/fracsar_logic.sv rtl/fracsar_cosim.sv
 # the package of this tree, never an installed copy
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup lut rtl layout test signoff adc check clean
+MODEL := model/fracsar_analog.sv model/model_tb.sv
 
-all: rtl
+.PHONY: all setup lut rtl model layout test signoff adc datasheet check clean
+
+all: rtl model
 
 # Python packages that the project imports
 setup: build/setup.done
@@ -31,7 +33,14 @@ build/rtl/fracsar_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-test: setup rtl
+# the logic around the real-number model, as the model bench builds it
+model: build/model/model_tb.vvp
+
+build/model/model_tb.vvp: rtl/fracsar_lut_pkg.sv rtl/fracsar_logic.sv $(MODEL)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+test: setup rtl model
 	$(PYTHON) -m pytest -q
 
 # capacitor array layout, built and never committed; $(PYTHON_EXE) has klayout.db
@@ -48,6 +57,10 @@ signoff: setup rtl layout
 adc: setup rtl layout
 	signoff sim $(CONFIG) adc_typ --corner tt --out build/adc_typ
 	$(PYTHON) bench/plot_codes.py build/adc_typ/spec/adc_typ/tt/codes.csv build/adc_typ/codes.png
+
+# the datasheet's plots, from the run folders of the last `make signoff`
+datasheet: setup
+	$(PYTHON) bench/plot_datasheet.py --run build/signoff/fracresidue_sar --array-run build/signoff/sar_cdac_array --out doc
 
 check: test signoff
 	@for table in build/signoff/*/spec/table.md; do echo "$$table:"; cat $$table; done

@@ -10,10 +10,14 @@ import numpy as np
 
 # the package of this tree, never an installed copy
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from fracsar import frames as fr
 from fracsar import lut
+from fracsar import model
 from fracsar import stress
+
+import model as model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 TCLK = 62.5e-9
@@ -210,11 +214,34 @@ def stress_figures(folder, vdd):
     return figures
 
 
+def model_error(folder, table, vdd):
+    """Largest difference of RAW between the model, noise off, and the transistors on the DC inputs.
+
+    The model takes the array's weights at the corner. The sampler's distortion is left out,
+    because at a DC input it moves the held level by less than 0.01 LSB at every corner (the
+    model bench's cubic).
+    """
+    weights, _ = model_bench.array_parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
+    binary = model_bench.build(folder)
+    (folder / "model_levels.txt").write_text("".join(f"{(code - fr.CODE_OFFSET) * fr.LSB:.9f}\n" for code in DC_INPUTS))
+    output = model_bench.simulate(folder, binary, "model_dc", dict(weights, noise=0), "+mode=dc",
+                                  "+in=model_levels.txt", f"+frames={len(DC_INPUTS)}", f"+lut={LUT_SELECT}")
+    predicted = [int(raw) for raw in model.read_record(output, 4)[:, 0]]
+    measured = [frame.raw for frame in fr.frames(table, vdd)[:len(DC_INPUTS)]]
+    if len(measured) < len(DC_INPUTS):
+        return 1023
+    for value, transistors, raw in zip(DC_INPUTS, measured, predicted):
+        print(f"model_frame: v = {value:.3f}, transistors {transistors}, model {raw}", file=sys.stderr)
+    return max(abs(transistors - raw) for transistors, raw in zip(measured, predicted))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     phi2_to_ckc = simulate(folder, vdd)
-    figures = judge(fr.read_table(folder / "adc.dat"), vdd)
+    table = fr.read_table(folder / "adc.dat")
+    figures = judge(table, vdd)
+    figures["model_error_lsb"] = model_error(folder, table, vdd)
     figures["phi2_to_ckc_ns"] = phi2_to_ckc
     figures.update(stress_figures(folder, vdd))
     for name, value in figures.items():

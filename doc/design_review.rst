@@ -47,17 +47,19 @@ models, in the runs named in the README, unless a row says otherwise.
        quantised to 1 LSB.
      - serious
      - Draw with an integer deviation of 10^6 and scale as a real.
-     - Model unit bench with 10^5 draws per LUT sigma.
-     - open: the model is not built
+     - Unit bench model/noise_tb.sv in pytest: 10^5 draws at each LUT sigma, deviation within 2 %
+       and fewer than 1 % whole numbers.
+     - closed: deviations 0.4008, 0.5485, 0.7495 and 0.9988 LSB, no whole number in 4 x 10^5 draws
    * - DR5
      - TEST had no route into the analog blocks, and mode changes mid-frame corrupted the fit.
      - serious
      - TEST enters sar_clkgen (PHI1 low, PHI2 high, trial 512 with E at rest). TEST, LUT_SEL and
        PWR_EN are taken once a frame and a frame with a change gives no VALID. The fit drops
        outliers and refuses data that cannot fix sigma.
-     - adc bench test_pair at every corner. The logic bench with TEST toggled at cycles 2, 10 and
-       25 and the tester's refusal cases are not built yet.
-     - partly covered
+     - adc bench test_pair at every corner; the logic bench with TEST toggled at cycles 2, 10 and 25,
+       LUT_SEL changed mid-frame and PWR_EN and reset dropped during calibration and conversion;
+       the tester's cases (outlier frame, all K = 0, all K = 17, sigma 2.0, garbled records).
+     - closed: logic bench 0 failures in 567 checked frames; every tester case passes
    * - DR6
      - The first frame after PWR_EN or reset sampled with an empty bootstrap capacitor.
      - serious
@@ -223,7 +225,8 @@ comparator clock gating held.
        TEST frame could be toggled.
      - minor
      - The toggle advances only after a frame that gives VALID.
-     - adc bench test_pair; the logic bench with mode changes is not built yet.
+     - adc bench test_pair, and the logic bench, whose planted fault
+       (logic_toggle_on_dropped_frame) brings this case back and fails it.
      - fixed
    * - C3
      - Two DC inputs of the adc bench (100.3 and 900.6) sat 0.2 and 0.1 LSB from a bit
@@ -286,7 +289,9 @@ and the calibration in numpy, and found the cases below.
      - Keep the DC inputs 0.25 LSB from every threshold, judge TEST frames by RAW and the toggle
        flag only, and rerun adc once at RELTOL 1e-5 when the model agreement row is built.
      - adc bench at every corner.
-     - open: the rerun at 1e-5 belongs to the model's issue
+     - closed: the adc bench at tt with RELTOL 1e-5 (outside CI, `signoff sim` on a scratch copy of
+       the configuration) gave the same RAW, K and CORR on every DC and TEST frame as at 1e-4, and
+       the model agreed on every DC input (model_error_lsb 0)
    * - P5
      - The CPU time of adc and comp_offset was not shown to fit.
      - minor

@@ -76,15 +76,22 @@ module fracsar_logic
   // bit cycles, refined in vote frames by the majority of the repeats. The dither puts the
   // repeats a quarter LSB above the MSB's side of mid-scale, so a vote frame adds
   // (above - msb), and no tested point is an exact zero.
+  // The frame's RAW and vote are registered at the take in cycle 30 and the trim is updated a
+  // cycle later, because the last comparison arrives up to 25 ns after the rising edge and
+  // leaves too little of the half cycle for the vote arithmetic at the slow corner.
   logic [9:0]         sar;
   logic [4:0]         count;
   logic [4:0]         ones;
   logic               above;
+  logic [9:0]         frame_raw;
+  logic               vote_above;
+  logic               cal_update;   // the frame just taken was a calibration frame
+  logic [2:0]         cal_index;
   logic signed [11:0] estimate;
 
   assign ones     = count + 5'(comp);
   assign above    = ones > 5'(REPEATS / 2);
-  assign estimate = 12'sd2 * $signed({2'b00, sar}) - 12'sd1023;
+  assign estimate = 12'sd2 * $signed({2'b00, frame_raw}) - 12'sd1023;
 
   logic signed [13:0] vote_sum;
   logic signed [13:0] vote_total;
@@ -94,13 +101,13 @@ module fracsar_logic
   logic               calibrating;   // this frame is a calibration frame
   logic [2:0]         cal_frame;
 
-  assign vote_total = vote_sum + 14'(estimate) + 14'($signed({1'b0, above}) - $signed({1'b0, sar[9]}));
+  assign vote_total = vote_sum + 14'(estimate) + 14'($signed({1'b0, vote_above}) - $signed({1'b0, frame_raw[9]}));
 
   // mean of the four vote estimates, rounded half toward zero
   assign correction = vote_total >= 0 ? (vote_total + 14'sd1) >>> 2 : -((-vote_total + 14'sd1) >>> 2);
 
   always_comb begin
-    if (cal_frame == 3'd0) trim_next = 15'(estimate);
+    if (cal_index == 3'd0) trim_next = 15'(estimate);
     else                   trim_next = 15'(trim) + 15'(correction);
     if (trim_next > TRIM_LIMIT)       trim_next = 15'(TRIM_LIMIT);
     else if (trim_next < -TRIM_LIMIT) trim_next = -15'(TRIM_LIMIT);
@@ -119,7 +126,6 @@ module fracsar_logic
   logic [3:0] bit_index;
   logic       next_calibrating;
 
-  logic [9:0] frame_raw;
   logic [4:0] frame_k;
   logic       frame_ok;
   logic       frame_test;
@@ -149,6 +155,9 @@ module fracsar_logic
       toggle       <= 1'b0;
       calibrating  <= 1'b1;
       cal_frame    <= '0;
+      cal_update   <= 1'b0;
+      cal_index    <= '0;
+      vote_above   <= 1'b0;
       vote_sum     <= '0;
       trim         <= '0;
       frame_raw    <= '0;
@@ -159,6 +168,11 @@ module fracsar_logic
       frame_lut    <= '0;
     end else begin
       if (mode_moved) changed <= 1'b1;
+
+      if (cycle == 5'd31 && cal_update) begin
+        if (cal_index == 3'd0 || cal_index == LAST_CAL_FRAME) trim <= 7'(trim_next);
+        if (cal_index != 3'd0) vote_sum <= vote_total;
+      end
 
       if (cycle == 5'd31) begin
         sample  <= 1'b1;
@@ -208,11 +222,10 @@ module fracsar_logic
         dither_n <= 1'b0;
         cmp_en   <= 1'b0;
 
-        if (sampled && calibrating) begin
-          if (cal_frame == 3'd0 || cal_frame == LAST_CAL_FRAME) trim <= 7'(trim_next);
-          if (cal_frame != 3'd0) vote_sum <= vote_total;
-          cal_frame <= cal_frame + 3'd1;
-        end
+        vote_above <= above;
+        cal_update <= sampled & calibrating;
+        cal_index  <= cal_frame;
+        if (sampled && calibrating) cal_frame <= cal_frame + 3'd1;
         calibrating <= next_calibrating;
 
         // TEST raised during calibration waits for its end.
