@@ -73,8 +73,10 @@ models, in the runs named in the README, unless a row says otherwise.
      - serious
      - The model bench fits sigma at 27 C and 1.8 V on the corner's process, keeps that LUT and
        converts at the corner's supply and temperature.
-     - sndr row at every corner.
-     - open: the model is not built
+     - sndr row at every corner, with the LUT from the model's own TEST record at 27 C fitted by
+       the tester, which widens the fitted sigma to 0.9 to 1.25 times for the temperature range.
+     - closed: SNDR 60.7 to 62.8 dB over the corners (model); ff keeps the 0.75 LSB table, and
+       ff_cold is the worst corner at 60.7 dB
    * - DR8
      - The CI budget left out the extraction of the drawn array.
      - minor
@@ -95,7 +97,8 @@ models, in the runs named in the README, unless a row says otherwise.
        worst offset.
      - comp_offset (20 fixed-seed samples at tt) for the offset after the trim; the model's sndr
        row for the worst offset.
-     - partly covered: the trim is built and comparator_offset is met; the model is not built
+     - closed: comparator_offset 0.469 LSB at worst, and the sndr row at 60.7 dB or more with the
+       comparator left 1 LSB from zero (model)
    * - R2
      - With E misconnected, RAW stays right and only K and CORR go wrong, and no transistor row
        judged them.
@@ -167,7 +170,8 @@ models, in the runs named in the README, unless a row says otherwise.
      - serious
      - The model calibrates, then moves its offset by the whole budget toward code 0.
      - sndr row at every corner.
-     - open: the model is not built
+     - closed: the model bench leaves the comparator exactly -1 LSB from zero after calibration;
+       SNDR 60.7 to 62.8 dB
    * - T3
      - Calibration noise leaves 0.34 LSB rms from one conversion, and the offset drifts with
        temperature by up to 2.4 LSB.
@@ -175,8 +179,8 @@ models, in the runs named in the README, unless a row says otherwise.
      - Calibration averages four vote frames. The drift came from the latch PMOS, which were made 2/1 um,
        and comp_offset holds 0.5 LSB of drift per 40 C.
      - comp_offset (drift per 40 C) and the model over many power-ups (calibration noise).
-     - open: offset_drift 0.56 LSB per 40 C at worst (20 samples); the calibration noise needs
-       the model (P1)
+     - open: offset_drift 0.56 LSB per 40 C at worst (20 samples); calibration_noise 0.77 to
+       0.97 LSB three sigma over 200 power-ups (model), against 0.5, see P1
    * - T4
      - The logic's outputs outgrew the 32-bit port of the co-simulation shim.
      - serious
@@ -265,8 +269,13 @@ and the calibration in numpy, and found the cases below.
      - Use the count K rather than its majority, and more comparisons at the tested points.
        Within the limit of six calibration frames the bit cycles of the vote frames could also
        serve as votes. To be decided with the model, which measures it.
-     - The model's calibration over many power-ups at the corner's sigma, and the sndr row.
-     - open: the model is not built
+     - The model's calibration over many power-ups at the corner's sigma (calibration_noise), and
+       the sndr row.
+     - open: three sigma is 0.77 to 0.97 LSB and the worst power-up leaves 0.80 LSB (model, 200
+       power-ups a corner). The 0.5 LSB trim step alone sets a floor of 0.75 LSB near a rounding
+       boundary. Three vote estimates that use K were tried in a numerical model of the
+       calibration and none went below that floor (design-failure note on the calibration noise).
+       The sndr row, with the comparator 1 LSB from zero, is met
    * - P2
      - PHI1E falls only when SAMPLE has fallen and CMP_EN has risen, so a late CMP_EN could shorten
        the lead of the top plates.

@@ -46,36 +46,43 @@ After PWR_EN rises or reset is released, one hold frame charges the bootstrap ca
 TEST-path frames calibrate the comparator's offset. The first frame sets the trim from RAW alone
 (2 RAW - 1023 units of 0.5 LSB, on the side that the sign picks). In the four vote frames the dither
 unit moves the repeats a quarter LSB above or below mid-scale, as the MSB decided, and the mean of
-their estimates (2 RAW - 1023 plus the repeats' majority minus the MSB) corrects the trim once. With a
-silent comparator the trim leaves at most 0.25 LSB. The first VALID comes at the end of the seventh
+their estimates (2 RAW - 1023 plus the repeats' majority minus the MSB) corrects the trim once. The
+trim is loaded at the falling edge in cycle 31, a cycle after the frame is taken, so that the vote
+arithmetic does not follow the last comparison within half a cycle. With a silent comparator the
+trim leaves at most 0.25 LSB. The first VALID comes at the end of the seventh
 frame after the run flag rises. The offset drifts with temperature, so a reset must recalibrate after
 a temperature change of 36 C (the worst of 20 mismatch samples, see Results).
 
 ## Results
 
-The tables are spec/table.md and spec/values.csv of the CI run of commit 61d65fd on a clean clone
+The tables are spec/table.md and spec/values.csv of the CI run of commit 6dc0461 on a clean clone
 (`bash .ci/run` with an empty HOME, `signoff run` over the five corners tt, ss_hot, ss_cold, ff_hot
 and ff_cold). The comparator, sampler, drivers and clock generator are simulated from their
 schematics with the kit's models; the capacitor array is the extracted layout in every bench that
 holds it. "Transistors" rows simulate the whole converter with every analog block as transistors and
-the logic as its RTL. That run ended in SIGNOFF OPEN for fracresidue_sar, every failed item standing
-in signoff/pending, and in SIGNOFF PASS for sar_cdac_array. The figures of this table and of the
-block table below read the same, to the digits printed, as in the CI run of fe151ae that the previous
-edition gave; the design has not changed since.
+the logic as its RTL. "Model" rows come from the real-number model, whose parameters the model bench
+takes from block runs at the same corner (see Model). That run ended in SIGNOFF OPEN for
+fracresidue_sar (27 of 31 spec items passed, every failed item standing in signoff/pending) and in
+SIGNOFF PASS for sar_cdac_array. The datasheet (doc/datasheet.rst) gives the same figures with its
+curves.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
+| SNDR after estimation, full-scale tone near Nyquist, 2^14 points (dB, model) | at least 59 | 60.69 | ff_cold | 60.69 to 62.84 | met |
+| SNR gain of CORR over RAW (dB, model) | at least 4 | 5.17 | ff_cold | 5.17 to 7.55 | met |
+| sigma recovered from 256 TEST conversions (% error, model) | at most 15 | 4.85 | ff_hot | 2.90 to 4.85 | met |
 | comparator noise, estimate from .noise (LSB) | 0.4 to 1.0 | 0.540 | ss_cold | 0.540 to 0.691 | met |
 | INL, 40 mismatch samples, extracted array (LSB) | at most 0.5 | 0.095 | tt sample 24 | 0.027 to 0.095 | met |
 | sampler THD (dB) | at least 68 | 91.7 | ss_cold | 91.7 to 101.6 | met |
 | sampler stress (x VDD) | at most 1.0 | 1.00024 | ss_cold | 1.00013 to 1.00024 | missed at every corner |
 | VDD plus reference current at tt (uA) | at most 45 | 34.1 | tt | | met |
+| model, noise off, against the transistors on six DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
 | whole circuit at tt, 12 frames of a full-scale sine (LSB) | at most 1 | 1 | tt | | met |
 | CORR of the sine frames against the LUT (wrong frames) | 0 | 0 | tt | | met |
 | whole circuit, six DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
 | first result after power enable and reset (LSB) | at most 1 | 0 | every corner | 0 | met |
 | calibration frames | at most 6 | 5 | every corner | 5 | met |
-| PHI2 to the first comparator clock (ns) | at least 20 | 24.03 | ss_hot | 24.03 to 27.42 | met |
+| PHI2 to the first comparator clock (ns) | at least 20 | 24.03 | ss_hot | 24.03 to 27.41 | met |
 | K on transistors at x = +-0.25 LSB (wrong frames) | 0 | 0 | every corner | 0 | met |
 | CORR against the LUT on transistors (wrong frames) | 0 | 0 | every corner | 0 | met |
 | TEST pair at +0.9 V (wrong frames) | 0 | 0 | every corner | 0 | met |
@@ -83,10 +90,17 @@ edition gave; the design has not changed since.
 | comparator decisions, 0.3 mV to 1.5 V (wrong decisions) | 0 | 0 | every corner | 0 | met |
 | comparator offset after the trim, 20 samples at tt (LSB) | at most 0.5 | 0.469 | tt sample 3 | 0.031 to 0.469 | met |
 | comparator offset drift, 20 samples at tt (LSB per 40 C) | at most 0.5 | 0.560 | tt sample 3 | 0.037 to 0.560 | missed in one sample |
-| SNDR, SNR gain, sigma recovery, model agreement | | | | | not measured: no model yet |
-| logic bench, reset test, flow violations and slack | | | | | not measured: not built yet |
+| offset left by calibration, three sigma over 200 power-ups (LSB, model) | at most 0.5 | 0.97 | ff_hot | 0.77 to 0.97 | missed at every corner |
+| logic bench: failures, frames checked (RTL) | 0, at least 256 | 0, 567 | Icarus | | met |
+| unknown output bits after reset (RTL) | 0 | 0 | Icarus | | met |
+| routing and antenna violations (routed logic) | 0 | 0 | stock flow | | met |
+| setup and hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.207, 0.428 | ss_100C_1v60 | | met |
+| setup and hold slack, fast corner, 5 % derate (ns) | at least 0 | 2.178, 0.189 | ff_n40C_1v95 | | met |
+| logic power at 16 MHz (uW, reported) | none | 235 | tt_025C_1v80 | | reported |
+| stretch: SNDR (dB, model) | at least 62 | 60.69 | ff_cold | 60.69 to 62.84 | missed at ff_hot and ff_cold |
+| stretch: Bayes over the best linear map of K (dB, model) | at least 1 | -1.94 | ff_cold | -1.94 to 0.42 | missed at every corner |
 
-The three missed rows stand in signoff/pending with their figures. The two stress rows miss by 0.02 %
+The four missed rows stand in signoff/pending with their figures. The two stress rows miss by 0.02 %
 (sampler bench) and 0.08 % (whole circuit): internal nodes of the sampler (top_gate, the well, pgate,
 mid, track) ride 0.2 to 1.5 mV past their rails for just over 1 ns. At that level the figure is near
 the simulator's own tolerance (RELTOL 1e-4 is 0.2 mV at 1.8 V). In the whole circuit of the same CI
@@ -98,7 +112,11 @@ ff_hot the worst pair is boost against pgate 3.3 ns after PHI1E falls, and at ff
 the bit trials (stress reports of the adc bench only). The attempts are in the design-failure notes
 on the sampler. The planted fault with the sampler's bulk on VSS can therefore
 catch nothing yet, and stands in signoff/pending too. The drift row misses in one of 20 samples, whose
-untrimmed offset is 11.7 LSB, and the attempts are in the note on the offset drift.
+untrimmed offset is 11.7 LSB, and the attempts are in the note on the offset drift. The calibration
+row misses because the trim moves in steps of 0.5 LSB: near a rounding boundary any noise makes the
+trim two-valued, which alone puts three sigma at 0.75 LSB. The worst single power-up left 0.80 LSB
+(ff_hot), within the 1 LSB that the SNDR run assumes. The attempts and a possible fix are in the note
+on the calibration noise.
 
 The sampler's well junctions, the isolated p-well to its deep n-well at VDD and the n-well under
 xrefresh and xlift to the substrate, are reverse-biased junctions rather than 1.8 V devices, so the
@@ -111,7 +129,8 @@ no 1.8 V limit could judge.
 The supply figure adds the magnitudes of each source's average current over twelve whole frames:
 VDD 6.96 uA, VREFP 13.59 uA, VREFN 13.55 uA (sunk) and VCM 0.0004 uA. VREFN sinks about what VREFP
 sources, because conventional switching charges the plates from one reference and discharges them into
-the other. Logic power is not in it, and no logic power figure exists yet.
+the other. Logic power is not in it. The flow bench reports it separately (235 uW at 16 MHz on the
+typical Liberty corner, a vectorless estimate with an activity of 0.1 on every net).
 
 ![Codes of the adc_typ run at tt](doc/adc_typ_codes.png)
 
@@ -120,7 +139,7 @@ and calibration frames, RAW and CORR against the input at the fall of PHI1E, whe
 open and fix the charge). ngspice's devices are silent in a transient, so the repeats see a
 noiseless comparator, K is 0 or 17, and CORR sits x_hat(0) = 23/16 = 1.44 LSB from RAW (the LUT for
 sigma 0.75). The gain of the estimate needs the comparator's noise, which only the real-number model
-will carry. The RAW error of 1 LSB is a sample 0.03 LSB from a threshold on the steepest part of the
+carries (see Model). The RAW error of 1 LSB is a sample 0.03 LSB from a threshold on the steepest part of the
 sine.
 
 ## Block figures
@@ -144,6 +163,82 @@ comp_offset, well inside the trim range of +-31.5 LSB. The samplers' current at 
 the holding devices in the hold. The extracted array's top plates carry 6.42 pF (TOPP) and 6.41 pF
 (TOPN) against 6.12 pF in the schematic, of which 0.908 and 0.910 is in the sampled groups (dac_inl at
 tt without mismatch, extracted against schematic).
+
+## Model
+
+model/fracsar_analog.sv holds the sampler, the capacitor DAC with its trim and dither, and the
+comparator as real numbers, and the logic runs around it as the same RTL in Icarus. The comparator
+decides on the held input plus its offset, less the DAC's level, plus a draw of Gaussian noise.
+Icarus returns whole numbers from $dist_normal, so the draw is made at an integer deviation of 10^6
+and scaled as a real (model/noise_tb.sv checks 10^5 draws at each LUT sigma in pytest).
+
+The model bench (bench/model.py) takes every parameter from simulations that it runs itself at the
+corner, with no cache:
+
+| parameter | block run |
+|---|---|
+| comparator sigma at the corner, and at 27 C and 1.8 V on the corner's process | the deck of comp_noise without its large-signal checks (.noise estimate) |
+| bit, E, trim and dither weights of each side | AC run of the extracted array |
+| sampler cubic | the sampler bench with one tone cycle over eight conversions |
+| kT/C noise of the top plates | the array's top-plate capacitance at the corner's temperature |
+
+It then converts a TEST record of 256 frames at the 27 C sigma, fits sigma with the tester
+(python/fracsar/tester.py) and keeps the LUT that the tester picks, converts a TEST record at the
+corner's sigma for the recovery figure, calibrates from a 5.3 LSB offset, places the comparator 1 LSB
+from zero toward code 0 (the whole offset budget), and converts a coherent full-scale tone of 2^14
+points in bin 8191. The calibration figure comes from 200 power-ups at the corner's sigma. At tt it
+also sweeps sigma against the four LUTs for the datasheet. The adc bench runs the same model with the
+noise off and the array's weights at the corner on its own DC inputs, and prints the largest RAW
+difference from the transistors (model_error_lsb). The sampler's cubic is left out there, because it
+moves a DC level by less than 0.01 LSB.
+
+| corner | sigma (LSB) | sigma at 27 C | fitted | LUT | SNDR (dB) | raw SNDR (dB) | calibration, 3 sigma (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.558 | 0.558 | 0.570 | 1 | 62.84 | 55.54 | 0.80 |
+| ss_hot | 0.613 | 0.550 | 0.561 | 1 | 62.35 | 55.04 | 0.85 |
+| ss_cold | 0.540 | 0.550 | 0.565 | 1 | 62.81 | 55.69 | 0.77 |
+| ff_hot | 0.691 | 0.569 | 0.584 | 2 | 61.54 | 54.33 | 0.97 |
+| ff_cold | 0.545 | 0.569 | 0.583 | 2 | 60.69 | 55.66 | 0.77 |
+
+The tester widens the fitted sigma to 0.9 to 1.25 times before it picks the table with the least
+worst-case error, because one die's sigma moves from 27 C to the ends of the range (0.98 to 1.12
+times on ss and 0.96 to 1.21 times on ff in these runs). On ff this picks the 0.75 LSB table, which
+costs about 2 dB at ff_cold's sigma against the 0.55 LSB table (the sweep at tt in doc/sndr_sigma.png)
+and keeps ff_hot above 61 dB. The Bayes
+correction beats the best odd linear map of K by 0.08 to 0.42 dB, and at ff_cold, with the wider
+table, it loses 1.9 dB to it. The stretch row of 1 dB is not met.
+
+## Logic and flow
+
+The logic bench (bench/logic.py, model/logic_tb.sv) runs the logic around the model for 567 frames
+and recomputes every drive output, RAW, K, CORR, VALID and the trim from the comparator's decisions
+and the equations of the frame, the calibration and TEST, with the noise on in most frames. It
+toggles TEST at cycles 2, 10 and 25 of a frame, changes LUT_SEL mid-frame, and drops PWR_EN and
+reset during calibration and during a conversion. A stimulus case that never occurs counts as a
+failure. The reset test (model/reset_tb.sv) starts with every register unknown and counts the output
+bits that are ever X or Z after reset, through the hold frame, calibration, two conversions and a
+TEST pair.
+
+flow/run.sh takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd (CORNERS slow and
+fast, a 5 % derate in flow/constraint.sdc) and stops before `make lvs`, which fails as installed.
+The comparator's decision arrives 25 ns after the rising edge and is taken on the falling edge. The
+first run missed setup at the slow corner by 7.2 ns on the calibration arithmetic, and the trim is
+now loaded a cycle later (note on the calibration timing). The routed logic holds 1246 cells.
+
+## Planted faults
+
+| fault | patch | must fail | result in the CI run |
+|---|---|---|---|
+| cdac_track_repeated | two met2 tracks of the array laid on each other | lvs of sar_cdac_array | caught |
+| comp_injector_width | both injectors of sar_comp 300 um wide in place of 30 um | comparator_noise | caught |
+| logic_toggle_on_dropped_frame | the TEST toggle advances on a frame with no VALID | logic_bench | caught |
+| sampler_bulk_on_vss | the boosted switches' bulk on VSS | no_overstress | cannot catch while no_overstress is unmet, listed in signoff/pending |
+
+comp_injector_width moves the comparator's noise at tt from 0.558 to 1.29 LSB (comp_noise), and the
+model's SNDR at tt from 62.84 to 57.47 dB, below the 59 dB of the sndr row (model bench on a patched
+copy at tt, outside CI, run before the trim's load moved to cycle 31, a change that left the clean
+model's SNDR at tt unchanged; the tester then picks LUT 3). It is aimed at comp_noise, the shortest bench
+that catches it.
 
 ## Crossings
 
@@ -176,34 +271,34 @@ because its top plates start from VCM, and every adc run above decided right.
 
 ## Run times
 
-Wall time of one run of each bench in the CI run of 61d65fd, with eight runs sharing the eight cores
+Wall time of one run of each bench in the CI run of 6dc0461, with eight runs sharing the eight cores
 and every ngspice run on one thread, read from the times of the files in each run folder:
 
 | bench | wall time a run | budget in the plan |
 |---|---|---|
-| comp_noise | 63 to 75 s | 1 min, missed under the CI load |
-| comp_offset | 20 to 34 s a sample, 20 samples | 15 s a sample, missed |
-| sampler | 4 min 10 s to 5 min 14 s | 4 min, missed at every corner |
-| dac_inl | 1 s or less a sample, 40 samples | 0.5 min a sample |
-| adc | 9 min 57 s to 11 min 56 s | 15 min |
-| adc_typ | 14 min 34 s | 10 min, missed |
-| sampler with the planted bulk fault (one run) | 4 min 41 s | |
-| extraction of the drawn array | 2 s (`signoff extract`, capacitance only, as signoff's pex step printed it) | its own line |
+| comp_noise | 60 to 79 s | 1 min, missed under the CI load |
+| comp_offset | 22 to 39 s a sample, 20 samples | 15 s a sample, missed |
+| sampler | 3 min 52 s to 4 min 33 s | 4 min, missed at three corners |
+| dac_inl | 2 s or less a sample, 40 samples | 0.5 min a sample |
+| adc | 10 min 46 s to 11 min 53 s | 15 min |
+| adc_typ | 13 min 26 s | 10 min, missed |
+| model | 2 min 15 s to 3 min 4 s (tt, with the LUT sweep) | 5 min |
+| logic | 1 s | 2 min |
+| flow | 3 min 5 s | 8 min |
+| the three planted faults of fracresidue_sar, in all | 11 min 6 s | |
 
-Run alone, adc_typ took 10 min 36 s and comp_offset about 17 s a sample. adc_typ needs the hold frame
-and five calibration frames before its twelve judged frames, and comp_offset runs at RELTOL 1e-5,
-because at 1e-4 a single comparator threshold moved by up to 0.4 LSB with the time step (see the
-note on decision numerics). A scratch run of the whole converter measured 17 to 19 s of CPU for each
-simulated microsecond, with about 70 % of the time points within 2.5 ns of a clock edge; a larger
-TMAX saved 5 % of the iterations and Gear integration was 29 % slower, so neither was taken. Each
-comp_offset sample spends 5 to 7 s expanding the netlist with its mismatch before its 19 to 27
-single decisions.
+Run alone on the same design, adc_typ took 10 min 36 s and comp_offset about 17 s a sample. adc_typ
+needs the hold frame and five calibration frames before its twelve judged frames, and comp_offset runs
+at RELTOL 1e-5, because at 1e-4 a single comparator threshold moved by up to 0.4 LSB with the time
+step (see the note on decision numerics). A scratch run of the whole converter measured 17 to 19 s of
+CPU for each simulated microsecond, with about 70 % of the time points within 2.5 ns of a clock edge;
+a larger TMAX saved 5 % of the iterations and Gear integration was 29 % slower, so neither was taken.
 
-The whole CI run of 61d65fd took 1340 s (22.3 min) of wall time, against 30 min, and 131.1 CPU
-minutes of user time plus 1.4 of system time, against 150, as `times` printed them at its end. The
-CI run that landed commit 32c84ab, with the same design, took 1874 s, over the 30 min. The wall time
-moves with the order in which signoff starts its runs (the order of the rows, locked limits first)
-and with the load of the machine, so the 30 min are not held with a margin.
+The whole CI run of 6dc0461 took 1754 s (29.2 min) of wall time, against 30 min, and 144.3 CPU
+minutes of user time plus 1.6 of system time, as `times` printed them at its end. On a machine of two
+cores that is about 73 min, within the 120 min that CI must fit there. The wall time moves with the
+order in which signoff starts its runs (the order of the rows, locked limits first, faults last) and
+with the load of the machine, so the 30 min are held with little margin.
 
 ## Running it
 
