@@ -221,15 +221,15 @@ def model_error(folder, table, vdd):
     because at a DC input it moves the held level by less than 0.01 LSB at every corner (the
     model bench's cubic).
     """
+    measured = [frame.raw for frame in fr.frames(table, vdd)[:len(DC_INPUTS)]]
+    if len(measured) < len(DC_INPUTS):
+        return 1023
     weights, _ = model_bench.array_parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
     binary = model_bench.build(folder)
     (folder / "model_levels.txt").write_text("".join(f"{(code - fr.CODE_OFFSET) * fr.LSB:.9f}\n" for code in DC_INPUTS))
     output = model_bench.simulate(folder, binary, "model_dc", dict(weights, noise=0), "+mode=dc",
                                   "+in=model_levels.txt", f"+frames={len(DC_INPUTS)}", f"+lut={LUT_SELECT}")
     predicted = [int(raw) for raw in model.read_record(output, 4)[:, 0]]
-    measured = [frame.raw for frame in fr.frames(table, vdd)[:len(DC_INPUTS)]]
-    if len(measured) < len(DC_INPUTS):
-        return 1023
     for value, transistors, raw in zip(DC_INPUTS, measured, predicted):
         print(f"model_frame: v = {value:.3f}, transistors {transistors}, model {raw}", file=sys.stderr)
     return max(abs(transistors - raw) for transistors, raw in zip(measured, predicted))

@@ -86,7 +86,7 @@ module fracsar_logic
   logic [9:0]         frame_raw;
   logic               vote_above;
   logic               cal_update;   // the frame just taken was a calibration frame
-  logic [2:0]         cal_index;
+  logic [2:0]         cal_index;    // its index, counted on at the take
   logic signed [11:0] estimate;
 
   assign ones     = count + 5'(comp);
@@ -100,6 +100,8 @@ module fracsar_logic
   logic signed [14:0] trim_next;
   logic               calibrating;   // this frame is a calibration frame
   logic [2:0]         cal_frame;
+
+  assign cal_index = cal_frame - 3'd1;
 
   assign vote_total = vote_sum + 14'(estimate) + 14'($signed({1'b0, vote_above}) - $signed({1'b0, frame_raw[9]}));
 
@@ -156,7 +158,6 @@ module fracsar_logic
       calibrating  <= 1'b1;
       cal_frame    <= '0;
       cal_update   <= 1'b0;
-      cal_index    <= '0;
       vote_above   <= 1'b0;
       vote_sum     <= '0;
       trim         <= '0;
@@ -224,7 +225,6 @@ module fracsar_logic
 
         vote_above <= above;
         cal_update <= sampled & calibrating;
-        cal_index  <= cal_frame;
         if (sampled && calibrating) cal_frame <= cal_frame + 3'd1;
         calibrating <= next_calibrating;
 

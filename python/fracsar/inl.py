@@ -24,8 +24,8 @@ def capacitance_names():
     return names + [f"cap_total_{top}" for top in TOPS]
 
 
-def read_capacitances(text):
-    """The capacitances printed as 'cap_NAME = farads', checked for completeness and sense."""
+def printed_capacitances(text):
+    """Every 'cap_NAME = farads' line, by lower-case name, each a finite capacitance."""
     found = {}
     for name, word in _LINE.findall(text):
         name = name.lower()
@@ -36,6 +36,12 @@ def read_capacitances(text):
         if not math.isfinite(value) or value < 0:
             raise CapacitanceError(f"{name} = {word} is not a capacitance")
         found[name] = value
+    return found
+
+
+def read_capacitances(text):
+    """The capacitances printed as 'cap_NAME = farads', checked for completeness and sense."""
+    found = printed_capacitances(text)
 
     missing = [name for name in capacitance_names() if name not in found]
     if missing:

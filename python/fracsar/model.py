@@ -1,12 +1,11 @@
 """Parameters and figures of the real-number model of the converter."""
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
-from fracsar import spectrum
+from fracsar import inl, spectrum
 
 LSB = 3.0 / 1024
 FULL_SCALE = 1.5
@@ -15,8 +14,6 @@ UNITS = 1024
 BIT_GROUPS = tuple(str(bit) for bit in range(10))
 TRIM_GROUPS = tuple(f"t{bit}" for bit in range(6))
 SIDES = ("p", "n")
-
-_CAPACITANCE = re.compile(r"^\s*(cap_\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class ModelError(ValueError):
@@ -31,15 +28,10 @@ def plate_names():
 
 def read_capacitances(text):
     """Every plate's capacitance to its own top plate, from 'cap_PLATE_TOP = farads' lines."""
-    found = {}
-    for name, word in _CAPACITANCE.findall(text):
-        try:
-            value = float(word)
-        except ValueError:
-            raise ModelError(f"{name} reads '{word}', which is not a number") from None
-        if not math.isfinite(value) or value < 0:
-            raise ModelError(f"{name} = {word} is not a capacitance")
-        found[name.lower()] = value
+    try:
+        found = inl.printed_capacitances(text)
+    except inl.CapacitanceError as error:
+        raise ModelError(str(error)) from None
     caps = {}
     for plate in plate_names():
         name = f"cap_{plate}_top{plate[1]}"
