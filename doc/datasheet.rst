@@ -100,7 +100,7 @@ and CORR are registered with VALID in cycle 31.
 Results
 -------
 
-The figures are from the CI run of commit 6dc0461 on a clean clone (`bash .ci/run` with an empty
+The figures are from the CI run of commit f14a85e on a clean clone (`bash .ci/run` with an empty
 HOME, `signoff run` over the corners tt, ss_hot, ss_cold, ff_hot and ff_cold). "Model" rows come
 from the real-number model with its parameters from block runs at the same corner; "schematic"
 rows simulate the comparator, sampler, drivers and clock generator from their netlists with the
@@ -158,7 +158,7 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - transistors
    * - Logic power at 16 MHz, reported separately
      - none
-     - 235 uW
+     - 227 uW
      - typical Liberty
      - routed logic, vectorless
    * - Model with noise off against the transistors, four DC inputs
@@ -198,7 +198,7 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - RTL
    * - Routing violations, setup and hold slack at the slow and fast corners (5 % derate)
      - 0, at least 0 ns
-     - 0; 0.21 and 0.43 ns slow; 2.18 and 0.19 ns fast
+     - 0; 0.18 and 0.34 ns slow; 2.20 and 0.15 ns fast
      - stock flow
      - routed logic
    * - Stretch: SNDR

@@ -55,7 +55,7 @@ a temperature change of 36 C (the worst of 20 mismatch samples, see Results).
 
 ## Results
 
-The tables are spec/table.md and spec/values.csv of the CI run of commit 6dc0461 on a clean clone
+The tables are spec/table.md and spec/values.csv of the CI run of commit f14a85e on a clean clone
 (`bash .ci/run` with an empty HOME, `signoff run` over the five corners tt, ss_hot, ss_cold, ff_hot
 and ff_cold). The comparator, sampler, drivers and clock generator are simulated from their
 schematics with the kit's models; the capacitor array is the extracted layout in every bench that
@@ -94,9 +94,9 @@ curves.
 | logic bench: failures, frames checked (RTL) | 0, at least 256 | 0, 567 | Icarus | | met |
 | unknown output bits after reset (RTL) | 0 | 0 | Icarus | | met |
 | routing and antenna violations (routed logic) | 0 | 0 | stock flow | | met |
-| setup and hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.207, 0.428 | ss_100C_1v60 | | met |
-| setup and hold slack, fast corner, 5 % derate (ns) | at least 0 | 2.178, 0.189 | ff_n40C_1v95 | | met |
-| logic power at 16 MHz (uW, reported) | none | 235 | tt_025C_1v80 | | reported |
+| setup and hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.183, 0.337 | ss_100C_1v60 | | met |
+| setup and hold slack, fast corner, 5 % derate (ns) | at least 0 | 2.202, 0.148 | ff_n40C_1v95 | | met |
+| logic power at 16 MHz (uW, reported) | none | 227 | tt_025C_1v80 | | reported |
 | stretch: SNDR (dB, model) | at least 62 | 60.69 | ff_cold | 60.69 to 62.84 | missed at ff_hot and ff_cold |
 | stretch: Bayes over the best linear map of K (dB, model) | at least 1 | -1.94 | ff_cold | -1.94 to 0.42 | missed at every corner |
 
@@ -129,7 +129,7 @@ no 1.8 V limit could judge.
 The supply figure adds the magnitudes of each source's average current over twelve whole frames:
 VDD 6.96 uA, VREFP 13.59 uA, VREFN 13.55 uA (sunk) and VCM 0.0004 uA. VREFN sinks about what VREFP
 sources, because conventional switching charges the plates from one reference and discharges them into
-the other. Logic power is not in it. The flow bench reports it separately (235 uW at 16 MHz on the
+the other. Logic power is not in it. The flow bench reports it separately (227 uW at 16 MHz on the
 typical Liberty corner, a vectorless estimate with an activity of 0.1 on every net).
 
 ![Codes of the adc_typ run at tt](doc/adc_typ_codes.png)
@@ -223,7 +223,7 @@ flow/run.sh takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd (
 fast, a 5 % derate in flow/constraint.sdc) and stops before `make lvs`, which fails as installed.
 The comparator's decision arrives 25 ns after the rising edge and is taken on the falling edge. The
 first run missed setup at the slow corner by 7.2 ns on the calibration arithmetic, and the trim is
-now loaded a cycle later (note on the calibration timing). The routed logic holds 1246 cells.
+now loaded a cycle later (note on the calibration timing). The routed logic holds 1207 cells.
 
 ## Planted faults
 
@@ -271,21 +271,21 @@ because its top plates start from VCM, and every adc run above decided right.
 
 ## Run times
 
-Wall time of one run of each bench in the CI run of 6dc0461, with eight runs sharing the eight cores
+Wall time of one run of each bench in the CI run of f14a85e, with eight runs sharing the eight cores
 and every ngspice run on one thread, read from the times of the files in each run folder:
 
 | bench | wall time a run | budget in the plan |
 |---|---|---|
-| comp_noise | 60 to 79 s | 1 min, missed under the CI load |
-| comp_offset | 22 to 39 s a sample, 20 samples | 15 s a sample, missed |
-| sampler | 3 min 52 s to 4 min 33 s | 4 min, missed at three corners |
+| comp_noise | 49 to 61 s | 1 min, missed at ff_cold under the CI load |
+| comp_offset | 20 to 34 s a sample, 20 samples | 15 s a sample, missed |
+| sampler | 3 min 26 s to 4 min 3 s | 4 min, missed at ff_cold |
 | dac_inl | 2 s or less a sample, 40 samples | 0.5 min a sample |
-| adc | 10 min 46 s to 11 min 53 s | 15 min |
-| adc_typ | 13 min 26 s | 10 min, missed |
-| model | 2 min 15 s to 3 min 4 s (tt, with the LUT sweep) | 5 min |
-| logic | 1 s | 2 min |
-| flow | 3 min 5 s | 8 min |
-| the three planted faults of fracresidue_sar, in all | 11 min 6 s | |
+| adc | 9 min 20 s to 10 min 52 s | 15 min |
+| adc_typ | 12 min 30 s | 10 min, missed |
+| model | 1 min 55 s to 2 min 41 s (tt, with the LUT sweep) | 5 min |
+| logic | 2 s | 2 min |
+| flow | 3 min 19 s | 8 min |
+| the three planted faults of fracresidue_sar, in all | 11 min 22 s | |
 
 Run alone on the same design, adc_typ took 10 min 36 s and comp_offset about 17 s a sample. adc_typ
 needs the hold frame and five calibration frames before its twelve judged frames, and comp_offset runs
@@ -294,9 +294,11 @@ step (see the note on decision numerics). A scratch run of the whole converter m
 CPU for each simulated microsecond, with about 70 % of the time points within 2.5 ns of a clock edge;
 a larger TMAX saved 5 % of the iterations and Gear integration was 29 % slower, so neither was taken.
 
-The whole CI run of 6dc0461 took 1754 s (29.2 min) of wall time, against 30 min, and 144.3 CPU
-minutes of user time plus 1.6 of system time, as `times` printed them at its end. On a machine of two
-cores that is about 73 min, within the 120 min that CI must fit there. The wall time moves with the
+The whole CI run of f14a85e took 1662 s (27.7 min) of wall time, against 30 min, and 131.8 CPU
+minutes of user time plus 1.5 of system time, as `times` printed them at its end. On a machine of two
+cores that is about 67 min, within the 120 min that CI must fit there. The two CI runs before it, of
+6dc0461 and bcc83a6, took 1754 s and 1726 s with 144.3 and 141.5 CPU minutes of user time, and gave
+the same figures but for the flow's (the logic changed in f14a85e). The wall time moves with the
 order in which signoff starts its runs (the order of the rows, locked limits first, faults last) and
 with the load of the machine, so the 30 min are held with little margin.
 
