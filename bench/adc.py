@@ -219,7 +219,8 @@ def model_error(folder, table, vdd):
 
     The model takes the array's weights at the corner. The sampler's distortion is left out,
     because at a DC input it moves the held level by less than 0.01 LSB at every corner (the
-    model bench's cubic).
+    model bench's cubic); the comparator has neither offset nor noise, and the sampled noise
+    is off. The model keeps no default, so each of these is given.
     """
     measured = [frame.raw for frame in fr.frames(table, vdd)[:len(DC_INPUTS)]]
     if len(measured) < len(DC_INPUTS):
@@ -227,9 +228,12 @@ def model_error(folder, table, vdd):
     weights, _ = model_bench.array_parameters(folder, float(os.environ["SIGNOFF_TEMP"]))
     binary = model_bench.build(folder)
     (folder / "model_levels.txt").write_text("".join(f"{(code - fr.CODE_OFFSET) * fr.LSB:.9f}\n" for code in DC_INPUTS))
-    output = model_bench.simulate(folder, binary, "model_dc", dict(weights, noise=0), "+mode=dc",
+    silent = dict(weights, sigma=0.0, offset=0.0, ktc=0.0, distortion2=0.0, distortion3=0.0, seed=1, noise=0)
+    output = model_bench.simulate(folder, binary, "model_dc", silent, "+mode=dc",
                                   "+in=model_levels.txt", f"+frames={len(DC_INPUTS)}", f"+lut={LUT_SELECT}")
     predicted = [int(raw) for raw in model.read_record(output, 4)[:, 0]]
+    if len(predicted) != len(DC_INPUTS):
+        raise RuntimeError(f"the model recorded {len(predicted)} DC frames, {len(DC_INPUTS)} expected; see {output}")
     for value, transistors, raw in zip(DC_INPUTS, measured, predicted):
         print(f"model_frame: v = {value:.3f}, transistors {transistors}, model {raw}", file=sys.stderr)
     return max(abs(transistors - raw) for transistors, raw in zip(measured, predicted))

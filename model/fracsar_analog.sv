@@ -26,7 +26,10 @@ module fracsar_analog (
 
   // PARAMETERS
   // Read from the file named by +params=FILE, one "name value" pair a line. Weights are in
-  // units of the array's mean sampled unit, one side each.
+  // units of the array's mean sampled unit, one side each. A file must give every parameter
+  // exactly once: a missing one stops the run rather than keeping a value. Without a file
+  // the model is the ideal silent converter, for the benches that set their own values
+  // (logic_tb, reset_tb, noise_tb); model_tb requires a file.
   real sigma;           // comparator noise (LSB)
   real offset;          // comparator offset (LSB), positive raises the code
   real ktc;             // sampled noise (LSB rms)
@@ -51,18 +54,67 @@ module fracsar_analog (
     gaussian = deviation * draw / DEVIATION;
   endfunction
 
+  // every name a file must give, as python/fracsar/model.py's parameter_names() lists them
+  localparam integer PARAMETERS = 7 + 2 * (10 + 1 + 6 + 1);
+  string  parameter_names [0:PARAMETERS-1];
+  logic   parameter_given [0:PARAMETERS-1];
+
+  task automatic list_parameters;
+    integer index;
+    string sides [0:1];
+    string scalars [0:6];
+    sides = '{"p", "n"};
+    scalars = '{"sigma", "offset", "ktc", "distortion2", "distortion3", "seed", "noise"};
+    index = 0;
+    foreach (scalars[entry]) begin
+      parameter_names[index] = scalars[entry];
+      index++;
+    end
+    foreach (sides[side]) begin
+      for (int bit_index = 0; bit_index < 10; bit_index++) begin
+        parameter_names[index] = $sformatf("weight_%s%0d", sides[side], bit_index);
+        index++;
+      end
+      parameter_names[index] = $sformatf("weight_%se", sides[side]);
+      index++;
+      for (int bit_index = 0; bit_index < 6; bit_index++) begin
+        parameter_names[index] = $sformatf("trim_weight_%s%0d", sides[side], bit_index);
+        index++;
+      end
+      parameter_names[index] = $sformatf("dither_weight_%s", sides[side]);
+      index++;
+    end
+    if (index != PARAMETERS) $fatal(1, "fracsar_analog: %0d parameter names listed, %0d expected", index, PARAMETERS);
+    foreach (parameter_given[entry]) parameter_given[entry] = 1'b0;
+  endtask
+
+  task automatic mark(input string path, input string name);
+    integer found;
+    found = -1;
+    foreach (parameter_names[entry]) if (parameter_names[entry] == name) found = entry;
+    if (found < 0) $fatal(1, "fracsar_analog: unknown parameter %s in %s", name, path);
+    if (parameter_given[found]) $fatal(1, "fracsar_analog: parameter %s is given twice in %s", name, path);
+    parameter_given[found] = 1'b1;
+  endtask
+
   task automatic load(input string path);
     integer file, count;
     string name;
     real value;
+    list_parameters;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "fracsar_analog: cannot open %s", path);
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %f\n", name, value);
-      if (count == 2) set(name, value);
+      if (count == 2) begin
+        mark(path, name);
+        set(name, value);
+      end
       else if (count > 0 || !$feof(file)) $fatal(1, "fracsar_analog: unreadable line in %s", path);
     end
     $fclose(file);
+    foreach (parameter_names[entry])
+      if (!parameter_given[entry]) $fatal(1, "fracsar_analog: %s lacks parameter %s", path, parameter_names[entry]);
   endtask
 
   task automatic set(input string name, input real value);
@@ -86,8 +138,8 @@ module fracsar_analog (
   endtask
 
   // IDEAL ARRAY, SILENT COMPARATOR
-  initial begin
-    string path;
+  // only when no file is named; a file sets every value itself
+  task automatic ideal;
     sigma = 0.0;
     offset = 0.0;
     ktc = 0.0;
@@ -107,7 +159,12 @@ module fracsar_analog (
     weight_ne = 1.0;
     dither_weight_p = 1.0;
     dither_weight_n = 1.0;
+  endtask
+
+  initial begin
+    string path;
     if ($value$plusargs("params=%s", path)) load(path);
+    else ideal;
     sampled_gain = 0.0;
     for (int bit_index = 0; bit_index < 10; bit_index++)
       sampled_gain += (weight_p[bit_index] + weight_n[bit_index]) / 2048.0;

@@ -27,7 +27,12 @@ module model_tb;
   always #(TCLK / 2) clk = ~clk;
 
   // RUN SETTINGS
+  // +params=FILE, +mode= and +out= always, +frames= always, +bin= for a tone, +lut= for a
+  // tone and for DC levels, +in= for DC levels: a missing one stops the run. +amplitude=
+  // (the full scale of 1.5 V unless given) and +final_offset= (the offset calibration
+  // leaves unless given) are choices of the run.
   string  mode;          // tone, test, dc or powerups
+  string  params_path;
   string  output_path;
   string  input_path;
   integer frames;
@@ -87,23 +92,38 @@ module model_tb;
     real value;
     file = $fopen(input_path, "r");
     if (file == 0) $fatal(1, "model_tb: cannot open %s", input_path);
-    while (!$feof(file) && level_count < 256) begin
+    while (!$feof(file)) begin
       count = $fscanf(file, "%f\n", value);
       if (count != 1) $fatal(1, "model_tb: unreadable level in %s", input_path);
+      if (level_count == 256) $fatal(1, "model_tb: %s holds more than 256 levels", input_path);
       levels[level_count] = value;
       level_count = level_count + 1;
     end
     $fclose(file);
+    if (level_count != frames)
+      $fatal(1, "model_tb: %s holds %0d levels for %0d frames", input_path, level_count, frames);
   endtask
 
   initial begin
     integer taken;
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model_tb: +params= is missing");
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: +mode= is missing");
+    if (mode != "tone" && mode != "test" && mode != "dc" && mode != "powerups")
+      $fatal(1, "model_tb: +mode=%s is none of tone, test, dc and powerups", mode);
     if (!$value$plusargs("out=%s", output_path)) $fatal(1, "model_tb: +out= is missing");
-    if (!$value$plusargs("frames=%d", frames)) frames = 256;
-    if (!$value$plusargs("bin=%d", tone_bin)) tone_bin = 1;
+    if (!$value$plusargs("frames=%d", frames)) $fatal(1, "model_tb: +frames= is missing");
+    if (frames < 1) $fatal(1, "model_tb: +frames=%0d is not a positive count", frames);
+    if (mode == "tone") begin
+      if (!$value$plusargs("bin=%d", tone_bin)) $fatal(1, "model_tb: +bin= is missing");
+      if (tone_bin < 1 || 2 * tone_bin >= frames)
+        $fatal(1, "model_tb: +bin=%0d lies outside 1 .. %0d frames / 2", tone_bin, frames);
+    end
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 1.5;
-    if ($value$plusargs("lut=%d", lut_value)) lut_sel = 2'(lut_value);
+    if (mode == "tone" || mode == "dc") begin
+      if (!$value$plusargs("lut=%d", lut_value)) $fatal(1, "model_tb: +lut= is missing");
+      if (lut_value < 0 || lut_value > 3) $fatal(1, "model_tb: +lut=%0d is none of 0 .. 3", lut_value);
+      lut_sel = 2'(lut_value);
+    end
     if (mode == "dc" && !$value$plusargs("in=%s", input_path)) $fatal(1, "model_tb: +in= is missing");
     move_offset = $value$plusargs("final_offset=%f", final_offset);
     record = $fopen(output_path, "w");

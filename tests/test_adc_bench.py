@@ -138,3 +138,46 @@ def test_stress_nodes_reach_samplers_pair_and_top_plates(tmp_path, monkeypatch):
     for node in ("xdut.xsp.boost", "xdut.xsn.well", "xdut.xcomp.xc.s", "xdut.xcomp.x1", "xdut.topp", "xdut.topn", "inp"):
         assert node in nodes
     assert not any(node.startswith("xdut.xcomp.xc.xm3") for node in nodes)
+
+
+# MODEL AGAINST THE TRANSISTORS
+def ideal_weights():
+    from fracsar import model
+    return {name: value for name, value in model.ideal_params().items() if name in model.weight_names()}
+
+
+def stub_model(monkeypatch, rows):
+    """The model bench's block runs replaced: the model records one line per code of rows."""
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(adc.model_bench, "array_parameters", lambda folder, temp: (ideal_weights(), 0.0))
+    monkeypatch.setattr(adc.model_bench, "build", lambda folder: folder / "model_tb.vvp")
+
+    def simulate(folder, binary, label, params, *plusargs):
+        output = folder / f"{label}.txt"
+        output.write_text("".join(f"{code} 0 {16 * code} {code - 511.5:.6f}\n" for code in rows))
+        return output
+
+    monkeypatch.setattr(adc.model_bench, "simulate", simulate)
+
+
+@pytest.mark.parametrize("rows", [[100, 901, 2, 1021], [100, 901, 2, 1021, 512, 512, 700], []],
+                         ids=["fewer", "more", "none"])
+def test_model_record_of_another_length_fails(tmp_path, monkeypatch, rows):
+    stub_model(monkeypatch, rows)
+    with pytest.raises((RuntimeError, ValueError), match="DC frames|empty"):
+        adc.model_error(tmp_path, table_of(*good_frames()), VDD)
+
+
+def test_model_record_of_every_dc_input_is_compared(tmp_path, monkeypatch):
+    results, _ = good_frames()
+    codes = [raw for raw, _, _ in results[:len(adc.DC_INPUTS)]]
+    stub_model(monkeypatch, [codes[0] + 3] + codes[1:])
+    assert adc.model_error(tmp_path, table_of(*good_frames()), VDD) == 3
+
+
+def test_model_run_on_the_dc_inputs_matches_ideal_frames(tmp_path, monkeypatch):
+    # the model itself, under Icarus: it must take every parameter that model_error gives
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(adc.model_bench, "array_parameters", lambda folder, temp: (ideal_weights(), 0.0))
+    assert adc.model_error(tmp_path, table_of(*good_frames()), VDD) == 0
+    assert (tmp_path / "model_dc.txt").read_text().count("\n") == len(adc.DC_INPUTS)

@@ -33,6 +33,19 @@ REFUSALS = {
     "toggle_out_of_range.txt": "toggle = 2",
     "empty.txt": "empty",
     "header_only.txt": "no frames",
+    "comma_line.txt": "1 columns instead of 3",
+    "garbled_header.csv": "header must be 'raw k toggle' or 'raw,k,toggle'",
+    "mixed_header.csv": "header must be",
+    "semicolon_header.csv": "header must be",
+    "garbled_value.csv": "three integers",
+    "garbled_fraction.csv": "three integers",
+    "garbled_columns.csv": "2 columns",
+    "empty_column.csv": "leaves a column empty",
+    "trailing_comma.csv": "leaves a column empty",
+    "mixed_line.csv": "mixes spaces",
+    "mixed_separators.csv": "mixes spaces",
+    "k_out_of_range.csv": "K = 18",
+    "header_only.csv": "no frames",
 }
 
 
@@ -103,6 +116,43 @@ def test_known_gaussian_case(name):
     assert result.mu == pytest.approx(mu, abs=0.1)
     outliers = 1 if name == "outlier_1023" else 0
     assert (result.frames_used, result.frames_dropped) == (generator.FRAMES - outliers, outliers)
+
+
+# COMMA-SEPARATED RECORDS
+
+@pytest.mark.parametrize("name", generator.CSV_TWINS)
+def test_csv_record_gives_the_fit_of_its_whitespace_twin(name):
+    frames = tester.read_record(CASES / f"{name}.csv")
+    assert frames == tester.read_record(CASES / f"{name}.txt")
+    result = tester.fit(frames)
+    assert result == tester.fit(tester.read_record(CASES / f"{name}.txt"))
+    sigma, mu, _ = generator.GAUSSIAN[name]
+    assert result.sigma == pytest.approx(sigma, rel=0.10)
+    assert result.mu == pytest.approx(mu, abs=0.1)
+
+
+def test_command_line_reads_a_csv_record():
+    twin = run_command(CASES / "sigma_070.txt")
+    completed = run_command(CASES / "sigma_070.csv")
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stderr == ""
+    assert parse_output(completed.stdout) == parse_output(twin.stdout)
+
+
+def test_csv_record_takes_spaces_around_its_commas(tmp_path):
+    path = tmp_path / "spaced.csv"
+    path.write_text((CASES / "sigma_070.csv").read_text().replace(",", " , "))
+    assert tester.read_record(path) == tester.read_record(CASES / "sigma_070.txt")
+
+
+def test_written_csv_reads_back(tmp_path):
+    frames = tester.simulate_record(0.6, 511.3, 32, seed=2)
+    path = tmp_path / "record.csv"
+    path.write_text(tester.write_record(frames, ("comment",), ","))
+    assert path.read_text().splitlines()[1] == "raw,k,toggle"
+    assert tester.read_record(path) == frames
+    with pytest.raises(ValueError):
+        tester.write_record(frames, (), ";")
 
 
 def test_outlier_frame_is_dropped():

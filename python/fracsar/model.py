@@ -1,6 +1,7 @@
 """Parameters and figures of the real-number model of the converter."""
 
 import math
+import numbers
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,15 @@ UNITS = 1024
 BIT_GROUPS = tuple(str(bit) for bit in range(10))
 TRIM_GROUPS = tuple(f"t{bit}" for bit in range(6))
 SIDES = ("p", "n")
+ABSOLUTE_ZERO_C = -273.15
+REPEATS = 17
+RAW_CODES = 1024
+CORR_CODES = 1 << 14
+# the comparator, the sampler and the run; the array's weights follow from weight_names()
+SCALAR_PARAMETERS = ("sigma", "offset", "ktc", "distortion2", "distortion3", "seed", "noise")
+# RAW of a tone record follows the held input to within the noise, the offset and the
+# saturation at either end; a column off by more than this in the median is garbled
+HELD_TOLERANCE_LSB = 16.0
 
 
 class ModelError(ValueError):
@@ -43,9 +53,57 @@ def read_capacitances(text):
     return caps
 
 
+def weight_names():
+    """Names of the array's weights in the parameter file, in the order of array_weights."""
+    names = []
+    for side in SIDES:
+        names += [f"weight_{side}{group}" for group in BIT_GROUPS]
+        names.append(f"weight_{side}e")
+        names += [f"trim_weight_{side}{index}" for index in range(len(TRIM_GROUPS))]
+        names.append(f"dither_weight_{side}")
+    return names
+
+
+def parameter_names():
+    """Every name that a parameter file must give, each once: model/fracsar_analog.sv refuses a file without one."""
+    return list(SCALAR_PARAMETERS) + weight_names()
+
+
+def ideal_params():
+    """Binary weights, no distortion, and a comparator without offset or noise: the silent ideal converter."""
+    params = {"sigma": 0.0, "offset": 0.0, "ktc": 0.0, "distortion2": 0.0, "distortion3": 0.0, "seed": 1,
+              "noise": 0}
+    for side in SIDES:
+        params.update({f"weight_{side}{group}": 2.0 ** int(group) for group in BIT_GROUPS})
+        params[f"weight_{side}e"] = 1.0
+        params.update({f"trim_weight_{side}{index}": 2.0 ** index for index in range(len(TRIM_GROUPS))})
+        params[f"dither_weight_{side}"] = 1.0
+    return params
+
+
+def _real(value):
+    """A real number, never a bool or a string that merely reads as one."""
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+
+
 def array_weights(caps):
     """Model weights in units of the mean sampled unit of each side, so that the sampled
     groups (bits and E) of a side add up to 1024."""
+    if not hasattr(caps, "keys"):
+        raise ModelError(f"capacitances must map each plate to farads, not {type(caps).__name__}")
+    plates = plate_names()
+    missing = [plate for plate in plates if plate not in caps]
+    if missing:
+        raise ModelError(f"the capacitances lack plate {', '.join(missing)}")
+    unknown = sorted(str(plate) for plate in caps if plate not in plates)
+    if unknown:
+        raise ModelError(f"the capacitances name unknown plate {', '.join(unknown)}")
+    for plate in plates:
+        value = caps[plate]
+        if not _real(value) or not math.isfinite(value):
+            raise ModelError(f"capacitance of {plate} is {value!r}, not a finite number of farads")
+        if not value > 0:
+            raise ModelError(f"capacitance of {plate} is {value!r}, it must be positive")
     weights = {}
     for side in SIDES:
         sampled = sum(caps[f"b{side}{group}"] for group in BIT_GROUPS + ("e",))
@@ -61,7 +119,15 @@ def array_weights(caps):
 
 def sampled_noise_lsb(temp_c, top_farads):
     """kT/C of both top plates, differential, in LSB."""
-    return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / top_farads) / LSB
+    if not _real(temp_c) or not math.isfinite(temp_c):
+        raise ModelError(f"temperature {temp_c!r} is not a finite number of degrees C")
+    if not temp_c > ABSOLUTE_ZERO_C:
+        raise ModelError(f"temperature {temp_c} C lies at or below absolute zero ({ABSOLUTE_ZERO_C} C)")
+    if not _real(top_farads) or not math.isfinite(top_farads):
+        raise ModelError(f"top-plate capacitance {top_farads!r} is not a finite number of farads")
+    if not top_farads > 0:
+        raise ModelError(f"top-plate capacitance {top_farads} F must be positive")
+    return math.sqrt(2 * BOLTZMANN * (temp_c - ABSOLUTE_ZERO_C) / top_farads) / LSB
 
 
 # SAMPLER DISTORTION
@@ -82,10 +148,25 @@ def distortion(inputs, held):
 
 
 def write_params(path, params):
+    """The parameter file of the model, one 'name value' line each. Every name of
+    parameter_names() must be given: the model keeps no default for a missing one."""
+    names = parameter_names()
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise ModelError(f"the parameters lack {', '.join(missing)}")
+    unknown = sorted(str(name) for name in params if name not in names)
+    if unknown:
+        raise ModelError(f"unknown parameter {', '.join(unknown)}")
     lines = []
-    for name, value in params.items():
-        if not math.isfinite(float(value)):
-            raise ModelError(f"parameter {name} is {value}")
+    for name in names:
+        value = params[name]
+        if not _real(value) or not math.isfinite(value):
+            raise ModelError(f"parameter {name} is {value!r}, not a finite number")
+        if name == "noise" and value not in (0, 1):
+            raise ModelError(f"parameter noise is {value}, it must be 0 or 1")
+        # nine significant digits keep a seed below 10^9 whole
+        if name == "seed" and (value != int(value) or abs(value) >= 1e9):
+            raise ModelError(f"parameter seed is {value}, it must be a whole number below 10^9 in size")
         lines.append(f"{name} {float(value):.9g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -111,6 +192,24 @@ def read_record(path, columns):
 
 
 # TONE FIGURES
+def _column(values, name):
+    """One finite column of numbers as a float array."""
+    try:
+        column = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a column of numbers") from None
+    if column.ndim != 1:
+        raise ModelError(f"{name} must be one column, got shape {column.shape}")
+    if not np.all(np.isfinite(column)):
+        raise ModelError(f"{name} holds non-finite values")
+    return column
+
+
+def _check_counts(k):
+    if not np.all((k == np.round(k)) & (k >= 0) & (k <= REPEATS)):
+        raise ModelError(f"K must hold whole counts 0..{REPEATS}")
+
+
 def linear_map(raw, k, truth):
     """RAW - b (K - 17/2), saturated as CORR is, with the slope b fitted by least squares
     against the held input.
@@ -119,9 +218,29 @@ def linear_map(raw, k, truth):
     comparator's offset does not pull the slope, but the intercept is not applied: it would
     move the record away from the code range that CORR saturates at.
     """
+    raw, k, truth = _column(raw, "RAW"), _column(k, "K"), _column(truth, "the held input")
+    if not raw.size == k.size == truth.size:
+        raise ModelError(f"RAW, K and the held input hold {raw.size}, {k.size} and {truth.size} rows, "
+                         "they must be equal")
+    if raw.size == 0:
+        raise ModelError("the record is empty")
+    _check_counts(k)
+    if np.unique(k).size < 2:
+        raise ModelError("K takes a single value, so it fixes no slope")
+    drift = float(np.median(np.abs(raw - truth)))
+    if drift > HELD_TOLERANCE_LSB:
+        raise ModelError(f"RAW lies {drift:.3g} LSB from the held input in the median, more than "
+                         f"{HELD_TOLERANCE_LSB:g}: the held input is not in LSB from mid-scale")
     design = np.column_stack([np.ones_like(k), k - 8.5])
     (_, slope), *_ = np.linalg.lstsq(design, raw - truth, rcond=None)
     return np.clip(raw - slope * (k - 8.5), 0.0, 16383 / 16)
+
+
+def _spectrum(record, name):
+    try:
+        return spectrum.analyze(record)
+    except ValueError as error:
+        raise ModelError(f"{name}: {error}") from None
 
 
 def tone_figures(records):
@@ -129,10 +248,30 @@ def tone_figures(records):
 
     Each record row is RAW, K, CORR and the held input in LSB from mid-scale.
     """
+    try:
+        records = np.asarray(records, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the tone record is not a table of numbers") from None
+    if records.ndim != 2 or records.shape[1] != 4:
+        raise ModelError(f"the tone record must hold rows of RAW, K, CORR and the held input, got shape "
+                         f"{records.shape}")
+    if records.shape[0] < spectrum.MIN_SAMPLES:
+        raise ModelError(f"the tone record holds {records.shape[0]} rows, at least {spectrum.MIN_SAMPLES} "
+                         "are needed")
+    if not np.all(np.isfinite(records)):
+        raise ModelError("the tone record holds non-finite values")
     raw, k, corr, held = (records[:, column] for column in range(4))
-    corrected = spectrum.analyze(corr / 16.0)
-    plain = spectrum.analyze(raw)
-    linear = spectrum.analyze(linear_map(raw, k, held + 511.5))
+    if not np.all((raw == np.round(raw)) & (raw >= 0) & (raw < RAW_CODES)):
+        raise ModelError(f"RAW must hold whole codes 0..{RAW_CODES - 1}")
+    _check_counts(k)
+    if not np.all((corr == np.round(corr)) & (corr >= 0) & (corr < CORR_CODES)):
+        raise ModelError(f"CORR must hold whole codes 0..{CORR_CODES - 1}, in sixteenths of an LSB")
+    corrected = _spectrum(corr / 16.0, "CORR")
+    plain = _spectrum(raw, "RAW")
+    linear = _spectrum(linear_map(raw, k, held + 511.5), "the linear map of K")
+    if not corrected.signal_bin == plain.signal_bin == linear.signal_bin:
+        raise ModelError(f"CORR, RAW and the linear map hold their tones at bins {corrected.signal_bin}, "
+                         f"{plain.signal_bin} and {linear.signal_bin}, not at one")
     return {
         "sndr_db": corrected.sndr_db,
         "snr_db": corrected.snr_db,

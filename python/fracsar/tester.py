@@ -12,6 +12,9 @@ from scipy.special import log_ndtr, ndtr
 from fracsar import lut
 
 HEADER = ("raw", "k", "toggle")
+# a record is whitespace-separated, or comma-separated when its header holds a comma
+SEPARATORS = (" ", ",")
+HEADERS = " or ".join(f"'{separator.join(HEADER)}'" for separator in SEPARATORS)
 CODES = 1024
 BITS = 10
 OUTLIER_CODES = 3
@@ -52,7 +55,16 @@ def check_frame(raw, k, toggle):
         raise TesterError(f"toggle = {toggle} is neither 0 nor 1")
 
 
+def _fields(text, separator):
+    """The fields of one line: split at whitespace, or at commas with the spaces around each field dropped."""
+    if separator == ",":
+        return [field.strip() for field in text.split(",")]
+    return text.split()
+
+
 def read_record(path):
+    """Frames of a TEST record, whitespace-separated under the header 'raw k toggle' or
+    comma-separated under 'raw,k,toggle'. The header sets the form for every line after it."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -60,17 +72,19 @@ def read_record(path):
         raise TesterError(f"cannot read record {path}: {error}") from None
 
     frames = []
-    header_seen = False
+    separator = None
     for number, line in enumerate(lines, 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
-        fields = text.split()
-        if not header_seen:
-            if tuple(fields) != HEADER:
-                raise TesterError(f"{path}:{number}: header must be '{' '.join(HEADER)}', not '{text}'")
-            header_seen = True
+        if separator is None:
+            separator = "," if "," in text else " "
+            if tuple(_fields(text, separator)) != HEADER:
+                raise TesterError(f"{path}:{number}: header must be {HEADERS}, not '{text}'")
             continue
+        fields = _fields(text, separator)
+        if separator == "," and any(not field or len(field.split()) > 1 for field in fields):
+            raise TesterError(f"{path}:{number}: '{text}' mixes spaces with the commas or leaves a column empty")
         if len(fields) != len(HEADER):
             raise TesterError(f"{path}:{number}: {len(fields)} columns instead of {len(HEADER)}")
         try:
@@ -83,17 +97,20 @@ def read_record(path):
             raise TesterError(f"{path}:{number}: {error}") from None
         frames.append((raw, k, toggle))
 
-    if not header_seen:
+    if separator is None:
         raise TesterError(f"{path}: record is empty, it has no header")
     if not frames:
         raise TesterError(f"{path}: record holds no frames")
     return frames
 
 
-def write_record(frames, comments=()):
+def write_record(frames, comments=(), separator=" "):
+    """Text of a TEST record, whitespace-separated or, with separator ',', comma-separated."""
+    if separator not in SEPARATORS:
+        raise ValueError(f"separator {separator!r} is neither a space nor a comma")
     lines = [f"# {comment}" for comment in comments]
-    lines.append(" ".join(HEADER))
-    lines += [f"{raw} {k} {toggle}" for raw, k, toggle in frames]
+    lines.append(separator.join(HEADER))
+    lines += [f"{raw}{separator}{k}{separator}{toggle}" for raw, k, toggle in frames]
     return "\n".join(lines) + "\n"
 
 
@@ -281,7 +298,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m fracsar.tester", description="Fit the comparator sigma of a TEST record and choose the LUT."
     )
-    parser.add_argument("record", help="TEST record with the header 'raw k toggle'")
+    parser.add_argument("record", help="TEST record with the header 'raw k toggle', or 'raw,k,toggle' for CSV")
     parser.add_argument(
         "--spread", nargs=2, type=float, metavar=("LOW", "HIGH"), default=(SPREAD_LOW, SPREAD_HIGH),
         help=f"factors on sigma over temperature (default {SPREAD_LOW} {SPREAD_HIGH})",

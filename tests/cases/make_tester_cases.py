@@ -1,3 +1,8 @@
+"""Writes the tester's test inputs, every file of tests/cases/tester/: the whitespace records
+(*.txt) and their comma-separated twins and garbled forms (*.csv). Run
+`python3 tests/cases/make_tester_cases.py` after a change here; tests/test_tester.py checks
+that the files match what this script writes."""
+
 import sys
 from pathlib import Path
 
@@ -24,6 +29,8 @@ OUTLIER_FRAME = 100  # taken while a mode changed
 BASE = "sigma_070"
 ALTERED_FRAME = 40
 NOISELESS = (0.02, 511.5, 201)
+# Gaussian cases also written comma-separated, each the twin of its whitespace record
+CSV_TWINS = ("sigma_070", "offset_plus_2p3")
 
 
 def gaussian(name):
@@ -31,13 +38,13 @@ def gaussian(name):
     return simulate_record(sigma, mu, FRAMES, seed)
 
 
-def record(frames, note):
-    return write_record(frames, (ORIGIN, note))
+def record(frames, note, separator=" "):
+    return write_record(frames, (ORIGIN, note), separator)
 
 
-def altered(note, text=None, header=None):
+def altered(note, text=None, header=None, separator=" "):
     """The base record with its header or one frame line replaced."""
-    lines = record(gaussian(BASE), note).splitlines()
+    lines = record(gaussian(BASE), note, separator).splitlines()
     if header is not None:
         lines[2] = header
     if text is not None:
@@ -76,6 +83,31 @@ def cases():
     texts["toggle_out_of_range.txt"] = altered(f"{BASE}, frame {ALTERED_FRAME} with toggle 2", "{raw} {k} 2")
     texts["empty.txt"] = f"# {ORIGIN}\n"
     texts["header_only.txt"] = record([], "a header and no frames")
+
+    # comma-separated records: twins of whitespace ones, then garbled and mixed forms
+    for name in CSV_TWINS:
+        sigma, mu, seed = GAUSSIAN[name]
+        texts[f"{name}.csv"] = record(gaussian(name), f"sigma {sigma} LSB, mu {mu}, seed {seed}, comma-separated", ",")
+    csv = f"{BASE}, comma-separated"
+    texts["garbled_header.csv"] = altered(f"{csv}, with a wrong header", header="code,k,toggle", separator=",")
+    texts["mixed_header.csv"] = altered(f"{csv}, with a header half in spaces", header="raw,k toggle", separator=",")
+    texts["semicolon_header.csv"] = altered(f"{csv}, with a header in semicolons", header="raw;k;toggle",
+                                            separator=",")
+    texts["garbled_value.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} not a number", "{raw},{k},x", separator=",")
+    texts["garbled_fraction.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} not an integer", "{raw},{k}.5,{toggle}",
+                                            separator=",")
+    texts["garbled_columns.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} with two columns", "{raw},{k}",
+                                           separator=",")
+    texts["empty_column.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} with K empty", "{raw},,{toggle}",
+                                        separator=",")
+    texts["trailing_comma.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} with a fourth, empty column",
+                                          "{raw},{k},{toggle},", separator=",")
+    texts["mixed_line.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} in spaces", "{raw} {k} {toggle}", separator=",")
+    texts["mixed_separators.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} half in spaces", "{raw} {k},{toggle}",
+                                            separator=",")
+    texts["comma_line.txt"] = altered(f"{BASE}, frame {ALTERED_FRAME} in commas", "{raw},{k},{toggle}")
+    texts["k_out_of_range.csv"] = altered(f"{csv}, frame {ALTERED_FRAME} at K 18", "{raw},18,{toggle}", separator=",")
+    texts["header_only.csv"] = record([], "a comma-separated header and no frames", ",")
     return texts
 
 
