@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 MODEL := model/fracsar_analog.sv model/model_tb.sv
 
-.PHONY: all setup lut rtl model layout test signoff adc datasheet check clean
+.PHONY: all setup lut rtl model layout test signoff adc speed datasheet check clean
 
 all: rtl model
 
@@ -57,6 +57,10 @@ signoff: setup rtl layout
 adc: setup rtl layout
 	signoff sim $(CONFIG) adc_typ --corner tt --out build/adc_typ
 	$(PYTHON) bench/plot_codes.py build/adc_typ/spec/adc_typ/tt/codes.csv build/adc_typ/codes.png
+
+# CPU per simulated microsecond of adc_typ and the time of comp_noise, each at tt on one core
+speed: setup rtl layout
+	$(PYTHON) bench/speed.py --out build/speed
 
 # the datasheet's plots, from the run folders of the last `make signoff`
 datasheet: setup

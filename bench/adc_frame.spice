@@ -1,7 +1,11 @@
 * SOLVER
 * KLU and device bypass run the whole converter 40 % faster. KLU breaks .noise, which no
 * whole-circuit deck runs.
-.options klu bypass=1
+* The truncation error's charge floor is RELTOL times CHGTOL. At RELTOL 1e-4 the default
+* CHGTOL makes it ten times finer than at the default RELTOL, and the fF nodes then set the
+* step. CHGTOL 1e-13 restores the usual floor and cuts the CPU time by 39 %, with the rows'
+* figures unchanged. At 1e-12 the codes moved by up to 5 LSB.
+.options klu bypass=1 chgtol=1e-13
 
 * SUPPLIES AND REFERENCES
 * from discharged nodes

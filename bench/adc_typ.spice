@@ -41,6 +41,9 @@ let vrefn_ua = -vrefn_current*1e6
 let vcm_ua = -vcm_current*1e6
 print vdd_ua vrefp_ua vrefn_ua vcm_ua
 
+* simulated time, for the cost per microsecond
+print tstop
+
 linearize $readback
 set wr_singlescale
 set wr_vecnames

@@ -245,8 +245,10 @@ cwphi1 phi1 vss 20f
 cwphi2 phi2 vss 20f
 cwckc ckc vss 10f
 
-* KLU runs this transient a fifth faster than the default solver. It breaks only .noise.
-.option klu
+* KLU runs this transient a fifth faster than the default solver, and device bypass takes a
+* third off the rest, with THD within 0.05 dB and the same stress at tt. KLU breaks only .noise.
+* The charge floor stays at its default here, because CHGTOL 1e-13 doubled the stress figure.
+.option klu bypass=1
 .control
 set num_threads=1
 SAVES
