@@ -140,6 +140,8 @@ def sampler_distortion(folder, vdd):
     sampler.RECORD = sampler_post.RECORD = SAMPLER_RECORD
     sampler.TONE_CYCLES = 1
     sampler.FIN = 1 / (SAMPLER_RECORD * sampler.CYCLES * sampler.TCLK)
+    # no stress is read here, and bypass left the model's figures unchanged at every corner
+    sampler.SOLVER = "klu bypass=1"
     run = folder / "sampler"
     run.mkdir(exist_ok=True)
     sampler.simulate(run, vdd)

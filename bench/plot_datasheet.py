@@ -51,7 +51,12 @@ def spectrum_plot(run, target):
     codes = records[:, 2] / 16.0
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power[1:] *= 2.0
-    decibels = 10 * np.log10(power / power.max() + 1e-30)
+    if codes.size % 2 == 0:
+        power[-1] /= 2.0
+
+    # one-sided power of a full-scale sine, 512 LSB in amplitude
+    full_scale = codes.size ** 2 * 512.0 ** 2 / 2.0
+    decibels = 10 * np.log10(power / full_scale + 1e-30)
     frequency = np.arange(power.size) / codes.size * 500.0
     figure, axes = plt.subplots(**FIGURE)
     axes.plot(frequency, decibels, linewidth=0.5)

@@ -34,6 +34,10 @@ CYCLES = 7
 TONE_CYCLES = 3
 FIN = TONE_CYCLES / (RECORD * CYCLES * TCLK)
 
+# Device bypass took a third off the run but moved the stress figure to 1.00086 VDD at
+# ff_cold (1.00024 at worst without it), and CHGTOL 1e-13 doubled the figure at tt.
+SOLVER = "klu"
+
 # The tone is referred to 3 ns after SAMPLE falls, about where the bottom plates open.
 SAMPLING_DELAY = 3e-9
 
@@ -245,10 +249,8 @@ cwphi1 phi1 vss 20f
 cwphi2 phi2 vss 20f
 cwckc ckc vss 10f
 
-* KLU runs this transient a fifth faster than the default solver, and device bypass takes a
-* third off the rest, with THD within 0.05 dB and the same stress at tt. KLU breaks only .noise.
-* The charge floor stays at its default here, because CHGTOL 1e-13 doubled the stress figure.
-.option klu bypass=1
+* KLU runs this transient a fifth faster than the default solver. It breaks only .noise.
+.option {SOLVER}
 .control
 set num_threads=1
 SAVES

@@ -67,4 +67,29 @@ PD buffer that holds ``pd_buf`` from 0.42 to 4 um. The ratio fell from 1.0009 to
 1.0002 over the corners. A further step (``xclear`` 16 um, ``xtg_p`` 48 um) moved the
 worst pair to ``xlift`` and ``pgate`` at the same level and raised the hold leakage at
 ff_hot from 19 to 23 uA, so it was not kept. What is left is 0.2 to 0.4 mV for just over
-1 ns, close to the simulator's tolerance, and the row stays open with that figure.
+1 ns, close to the simulator's tolerance (RELTOL 1e-4 is 0.2 mV at 1.8 V), and the row stays
+open with that figure.
+
+In the whole circuit (adc bench, transistors) the same mechanism sets the whole_circuit_stress
+row, which read 1.00019 to 1.00082 VDD over the corners in the CI run of f14a85e, worst at
+ss_hot. The comparator's pair stays at 0.93 VDD or less there. In that run:
+
+- At tt, ss_hot and ss_cold the worst excursion comes 4 to 6.5 ns after PHI1E falls. Trial 512
+  swings the top plates (0.68 V at ss_hot) after a DC input near an end of the range, and
+  ``top_gate``, held at VSS, follows them about 2 mV below VSS for about 2 ns.
+- The ss_hot waveform also shows ``top_gate`` 54 mV above VDD for 0.2 ns as PHI1E falls, too
+  short for the 1 ns of the stress figure.
+- At ff_hot the worst pair is ``boost`` against ``pgate``, 3.3 ns after PHI1E falls, and at
+  ff_cold ``top_gate`` during the bit trials. These two corners were read from the adc bench's
+  stress reports only, not from waveforms.
+
+The three attempts on this mechanism are the local rail (see the note on the local rail), the
+transmission-gate top switch with resized switches (see the note on the tracking kick) and the
+stronger holding devices above. The review of the release candidate (R10) found why none can
+reach 1.0: with full-rail logic about 135 device pairs of a sampler sit within 20 uV of VDD at
+DC, so any current coupled into a node that a rail holds reads as an excursion past VDD. At
+ss_cold ``top_gate`` is pulled 0.9 mV below VSS for 1.4 ns through the overlap of the top switch
+when a trial moves the top plate, and RELTOL 1e-5 gives the same (0.36 against 0.40 mV), so the
+excursion is physical. Only a logic swing inset from both rails, fed from a low-impedance rail,
+would give margin. Both stress rows therefore stand out of reach, no_overstress in the lock and
+whole_circuit_stress in the project's configuration, each with these three notes as its records.

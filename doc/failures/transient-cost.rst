@@ -67,9 +67,32 @@ Each trial changed one option of the 3 us deck at tt unless stated, and counted 
    * - CHGTOL 1e-13 in the sampler deck (sampler bench at tt and ss_cold)
      - THD 96.44 against 97.18 dB at tt, and the stress figure doubled (1.00036 against 1.00018
        at tt, 1.0004 against 1.00024 at ss_cold). Not taken.
+   * - Sampler record of 19 conversions over two tone cycles in place of 28 over three (240.6
+       against 244.9 kHz), with device bypass
+     - 9.9 us of simulated time against 14.0 us. THD 99.05 against 97.22 dB at tt and 91.53
+       against 91.7 dB at ss_cold, the same stress. Not taken, because the THD figure moves with
+       the record.
    * - Device bypass in the sampler deck
-     - Taken. The model's short sampler deck ran in 65 s of analysis against 99 s, and the
-       sampler bench at tt gave 97.22 dB of THD against 97.18 dB and the same stress.
+     - The model's short sampler deck ran in 65 s of analysis against 99 s, and the model's
+       figures stayed the same at every corner. In the sampler bench THD stayed within 0.1 dB,
+       but the stress figure at ff_cold rose to 1.00086 against 1.00024 at worst without it (CI
+       run of e422a38). Taken for the model's deck only.
+
+Figures before and after
+------------------------
+
+The adc bench at the five corners and adc_typ at tt ran on this tree with CHGTOL 1e-13 and on
+7f38798 with the default, each by `signoff sim` on the same machine. Every row kept its figure
+within its printed resolution but two:
+
+- first_trial_settling read 24.00 against 24.03 ns at ss_hot and 24.06 against 24.08 ns at
+  ss_cold. The crossing times of PHI2 and CKC are interpolated between time points, which lie
+  further apart now.
+- whole_circuit_stress read 1.00083 against 1.00082 at ss_hot.
+
+The supply figure of adc_typ read 34.08 against 34.10 uA. In one frame of the sine the input
+(70.916 LSB, RAW 71) left a residue of -0.08 LSB, and the noiseless repeats gave K = 17, where
+the default CHGTOL gave K = 8. CORR followed the LUT in both, so corrected_code_typ stayed at 0.
 
 Cause
 -----
@@ -84,6 +107,7 @@ lose enough charge to move a code.
 Fix
 ---
 
-The whole-circuit decks run with CHGTOL 1e-13, and the sampler deck with device bypass as the
-whole-circuit decks already did. The 8 s target is not reached. The best figure and the CI run's
-CPU minutes are in the README (Run times), and ``make speed`` measures the cost on any machine.
+The whole-circuit decks run with CHGTOL 1e-13, and the model's short sampler deck with device
+bypass as the whole-circuit decks already did. The 8 s target is not reached. The best figure
+and the CI run's CPU minutes are in the README (Run times), and ``make speed`` measures the cost
+on any machine.
