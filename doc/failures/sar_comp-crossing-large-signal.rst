@@ -20,3 +20,6 @@ Fix
   None yet. Neither a kill device of 8/0.15 um nor guard sinks of 4/1 um decide the check
   in time. Candidates are a guard that does not reference its drain swing to the low input,
   or a bias current that does not fall with the resistor.
+
+  A rerun at the crossings on commit a62a58a (comp_noise, schematic) made the wrong decision
+  at 125 C and decided right at -40 C, with noise of 0.669 and 0.553 LSB.
