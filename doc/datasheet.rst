@@ -100,7 +100,7 @@ and CORR are registered with VALID in cycle 31.
 Results
 -------
 
-The figures are from the CI run of commit f14a85e on a clean clone (`bash .ci/run` with an empty
+The figures are from the CI run of commit 984d452 on a clean clone (`bash .ci/run` with an empty
 HOME, `signoff run` over the corners tt, ss_hot, ss_cold, ff_hot and ff_cold). "Model" rows come
 from the real-number model with its parameters from block runs at the same corner; "schematic"
 rows simulate the comparator, sampler, drivers and clock generator from their netlists with the
@@ -161,7 +161,7 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - 227 uW
      - typical Liberty
      - routed logic, vectorless
-   * - Model with noise off against the transistors, four DC inputs
+   * - Model with noise off against the transistors, six DC inputs
      - at most 1 LSB
      - 0 LSB
      - every corner
@@ -216,8 +216,9 @@ The SNDR run calibrates and then leaves the comparator exactly 1 LSB from zero t
 the whole offset budget, where CORR saturates while the tone still reaches -0.5. The tester's
 LUT choice at 27 C is kept at every corner. At ff_cold it takes the 0.75 LSB table for a true
 sigma of 0.545 LSB, because the same die reaches 0.69 LSB at ff_hot, and the SNDR there is the
-lowest of the corners. The missed stress rows exceed VDD by 0.02 to 0.08 %, sub-millivolt
-excursions of internal sampler nodes for just over 1 ns.
+lowest of the corners. The missed stress rows, of the sampler alone (schematic) and of the whole
+circuit (transistors), exceed VDD by 0.02 to 0.08 %, on excursions of internal sampler nodes past
+their rails for just over 1 ns.
 
 Modes
 -----

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 A second reading of the plan added two cases (R1 and R2), the review of the first whole circuit
-added R3 to R8, and the review of the offset trim T1 to T5. Each serious case has a test or run, and
+added R3 to R8, and the review of the offset trim T1 to T5. The review of the release candidate
+added R9 to R17, and the review of the margins, drawn blocks and 12-bit variant V1 to V5. Each serious case has a test or run, and
 the status below says what that run shows now. Figures come from the schematic with the kit's
 models, in the runs named in the README, unless a row says otherwise.
 
@@ -307,3 +308,160 @@ and the calibration in numpy, and found the cases below.
      - Measure the assembled runs on one thread and recount.
      - CI wall times and CPU minutes in the README.
      - closed
+
+Review of the release candidate
+-------------------------------
+
+The release candidate was read as netlists, benches, notes and waveforms, a clean clone was run
+through CI on a second machine of the same kind whose cores are three to five times slower, and
+the sampler, the comparator, the tester and the model were rerun where a case needed it. The
+cases below came out of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 14 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R9
+     - On the slower machine CI ended at the time-outs of adc, adc_typ, sampler and flow, and a
+       machine of two cores would have needed about 70 min.
+     - serious
+     - Halve the cost of the whole-circuit transient (at most 8 s of CPU a simulated
+       microsecond), keep CI at or below 90 CPU minutes, and give every bench a time-out of at
+       least five times its run.
+     - `make speed`, and the CI run's own times in the README (Run times).
+     - open: adc_typ's deck takes 10.6 s of CPU a simulated microsecond alone (`make speed`,
+       a62a58a) against 17.4 s before and 8 s needed, and the CI run of 984d452 took 132.0 CPU
+       minutes and 32.9 min against 90 and 30. Its two-core estimate is 75 min, within 120, and
+       every time-out is at least five times its run
+   * - R10
+     - no_overstress cannot be met with full-rail logic, so the planted bulk fault catches
+       nothing.
+     - serious
+     - no_overstress stands out of reach with its analysis and three attempts, and so does the
+       project's whole_circuit_stress row. The bulk fault stays listed, and a second circuit
+       fault (comp_guard_kill_swapped, the gates of the guard's kill devices swapped) is aimed at
+       comparator_large_signal, a met row of comp_noise.
+     - The faults in CI.
+     - closed for the faults: comp_guard_kill_swapped caught by comparator_large_signal at
+       every corner in the CI run of 984d452 (2 to 4 wrong decisions); both stress rows stand
+       out of reach and the bulk fault stands in signoff/pending
+   * - R11
+     - On one ff die sigma rises 1.21 times from 27 C to 125 C, so the tester widens its fit and
+       ff lands on the 0.75 LSB table (60.7 dB at ff_cold).
+     - serious
+     - An injector bias with about half the temperature slope, and a narrower widening.
+     - A row on sigma at the corner over sigma at 27 C (model bench).
+     - open: the injector bias is unchanged
+   * - R12
+     - At ff with high passives the winning StrongARM output stays below the NOR threshold of the
+       latch when CK falls, so the -512 LSB check fails.
+     - serious
+     - A lower NOR threshold or a bias that does not fall with the resistor, and every
+       large-signal check starts from the opposite latch state.
+     - comp_noise at every corner, and the crossings rerun.
+     - open: the crossings row stays in signoff/pending
+   * - R13
+     - The 0.5 LSB trim step makes the trim two-valued near a rounding boundary, a floor of
+       0.75 LSB for calibration_noise.
+     - serious
+     - The dither unit stays applied after calibration as the quarter-LSB step.
+     - calibration_noise at every corner.
+     - open: calibration_noise is still missed
+   * - R14
+     - No circuit fault moved a figure of the model in CI.
+     - serious
+     - A second entry of comp_injector_width (comp_injector_width_sndr) aimed at the sndr row.
+     - The fault in CI.
+     - closed: comp_injector_width_sndr caught by the sndr row at every corner in the CI run
+       of 984d452 (50.5 to 58.2 dB, model)
+   * - R15
+     - A decision's kick on the floating top plates could move the residue through the repeats,
+       which the Binomial likelihood behind the LUT does not allow.
+     - serious
+     - The adc bench prints the change of the top-plate difference over the repeats of a frame.
+     - A row at every corner on transistors.
+     - open: not yet printed
+   * - R16
+     - Plots and figures named runs that did not make them, the datasheet said four DC inputs,
+       tone_figures passed with its SNR gain doubled or a sign swapped, the model kept an ideal
+       default for a missing parameter, the adc bench dropped a short model list, and the tester
+       refused a CSV record.
+     - minor
+     - Plots redrawn from the CI run that the README names, six DC inputs in the datasheet,
+       tests with known answers and garbled inputs for tone_figures, linear_map, array_weights
+       and sampled_noise_lsb, a model that stops on a missing, repeated or unknown parameter,
+       an adc bench that fails on a short model record, and a tester that reads 'raw,k,toggle'.
+     - pytest (tests/test_model.py, tests/test_adc_bench.py, tests/test_tester.py with the
+       cases in tests/cases/tester/), and the CI run.
+     - closed: 389 tests pass in that CI run, the plots of the README and the datasheet are
+       redrawn from it, the datasheet says six DC inputs, and the schematic array's capacitance,
+       the crossings and the run-alone times have named runs
+   * - R17
+     - The flow's vectorless power gives the logic 227 uW, seven times the analog part.
+     - minor
+     - Power from the logic bench's switching activity, and clock gating of the registers that
+       load once a frame.
+     - The flow bench prints the power from activity.
+     - open: the figure is still vectorless
+
+Review of the margins, drawn blocks and 12-bit variant
+------------------------------------------------------
+
+The plan gained margins for the comparator, the drawn comparator and sampler, the 12-bit variant and
+a CI budget. One reviewer with only the specification and the changed plan worked cases through it
+in numpy and simulated no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 14 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - With 113 repeats the variant's 0.55 LSB table holds 70 dB only from sigma 0.51 to 0.59 LSB,
+       so the 70 dB row fails at the worst corner.
+     - serious
+     - Variant tables at 0.45, 0.55, 0.65 and 0.8 LSB, flat sigma over temperature, the row at
+       67 dB on CORR with mismatch and 70 dB as its stretch.
+     - The variant's sndr row at every corner.
+     - open: the variant is not built
+   * - V2
+     - The quarter-LSB step leaves calibration_noise at 0.68 to 0.83 LSB, because each vote
+       frame's RAW comes from an MSB decision at zero input.
+     - serious
+     - A soft vote (K against the dither, majority kept for K = 0 or 17), proven in the numerical
+       calibration model first, and odd counts applied in comp_offset.
+     - calibration_noise at every corner, and comp_offset.
+     - open
+   * - V3
+     - An injector bias with half the temperature slope still lets sigma rise 1.12 to 1.14 times
+       at 125 C.
+     - serious
+     - A slope near zero.
+     - The sigma-ratio row of the model bench.
+     - open
+   * - V4
+     - The runs' own budgets summed to 170 CPU minutes against 90, and the new parts add 40 to 50.
+     - serious
+     - A budget table with its counts, a shorter variant run, and the speed measured with the
+       extracted blocks before the target is relied on.
+     - The CI run's CPU minutes in the README.
+     - open: the budget table stands in the plan, and the CI run of 984d452 took 132.0 CPU
+       minutes against 90 (README, Run times). The variant's run and the speed with the extracted
+       blocks wait for those parts
+   * - V5
+     - A 12-bit code made by rounding CORR / 4 wraps 4095.75 to 0 and drops the TEST flag.
+     - minor
+     - The port stays the 14-bit CORR, and the 12-bit code is formed outside with saturation.
+     - The variant's logic bench at RAW 1023 and K = 113.
+     - open: the variant is not built

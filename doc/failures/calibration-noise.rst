@@ -8,6 +8,9 @@ What failed
   the worst power-up to 0.71 LSB (`signoff sim` of the model bench, schematic comparator and
   extracted array). The calibration_noise row misses at every corner.
 
+  The CI run of f14a85e read 0.77 to 0.97 LSB over the five corners, worst at ff_hot. The worst
+  single power-up at ff_hot left 0.80 LSB, within the 1 LSB offset that the SNDR run assumes.
+
 Cause
   The trim moves in steps of 0.5 LSB. Wherever the offset lies near a rounding boundary, any noise
   makes the trim take one of two neighbouring values, so the offset left is two-valued, half an

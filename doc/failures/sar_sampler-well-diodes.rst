@@ -27,3 +27,13 @@ capacitance at mid bias: 80 fF from the p-well to VDD and 11 fF from the n-well 
 ``xrefresh`` and ``xlift`` to VSS. The deep n-well to substrate junction sits across the
 supply and is left out. The sampler bench prints ``junction_forward_v``, the largest
 forward bias seen on either junction, so the assumption is checked on every run.
+
+The two junctions, the isolated p-well to its deep n-well at VDD and the n-well under
+``xrefresh`` and ``xlift`` to the substrate, are reverse-biased junctions rather than
+1.8 V devices. The n-well reaches VIN + 0.92 VDD, up to 3.3 V, which no 1.8 V limit could
+judge. The kit gives no breakdown figure for these parasitic junctions. The nearest stated
+bound is the 0 to 5.0 V range over which its diode models, well diodes included, are valid
+(SKY130 PDK documentation, Device Details, section Diodes). The sampler bench therefore
+reports the largest reverse bias of either junction against 5.0 V as a separate figure
+(``junction_ratio``), which read 0.595 to 0.657 over the corners (schematic sampler,
+extracted array).

@@ -108,6 +108,8 @@ Fix
 ---
 
 The whole-circuit decks run with CHGTOL 1e-13, and the model's short sampler deck with device
-bypass as the whole-circuit decks already did. The 8 s target is not reached. The best figure
-and the CI run's CPU minutes are in the README (Run times), and ``make speed`` measures the cost
-on any machine.
+bypass as the whole-circuit decks already did. ``make speed`` measured 10.6 s of CPU a simulated
+microsecond for adc_typ alone at tt on commit a62a58a, against about 17.4 s before. The three
+attempts on the 8 s target were CHGTOL 1e-12 (codes moved), CHGTOL 1e-13 (taken) and a maximum
+step of 4 ns on top of it (no gain), so the target is not reached and stands in signoff/pending.
+The CI run's CPU minutes are in the README (Run times).
