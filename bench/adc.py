@@ -1,5 +1,6 @@
 """Start-up, DC inputs and a TEST pair on the whole converter at one corner."""
 
+import math
 import os
 import re
 import subprocess
@@ -31,11 +32,17 @@ CALIBRATION_FRAMES = 5
 FIRST_TRACK = (20 + 2 + 31.5) * TCLK + CALIBRATION_FRAMES * TFRAME
 
 # DC inputs in code units, one frame each, each 0.25 LSB from every threshold, then
-# the TEST pair at +0.9 V. The third frame steps over 88 % of the range.
-DC_INPUTS = (100.25, 900.75, 2.25, 1020.75, 511.75, 512.25)
+# the TEST pair at +0.9 V. The third frame steps over 88 % of the range and the fourth
+# over the whole of it; the residues alternate in sign, so K is 17, 0, 17, 0. Mid-scale,
+# 0.3 LSB from the MSB's threshold, is decided by adc_typ and by the TEST pair.
+DC_INPUTS = (100.25, 900.75, 2.25, 1020.75)
 TEST_VOLTS = 0.9
 INPUT_RAMP = 30e-9
 FRAMES = len(DC_INPUTS) + 3
+# The top plates' difference is read 2 ns before each repeat clock (rising CLK edges of
+# cycles 14 to 30), so it holds the kicks of every decision before it and none of the next.
+REPEAT_CYCLES = range(14, 31)
+READ_BEFORE = 2e-9
 # devices whose sustained stress the whole circuit prints: both samplers and the comparator's pair
 STRESSED = (("xdut.xsp", None), ("xdut.xsn", None), ("xdut.xcomp.xc", ("xm1", "xm2")))
 ERROR_PATTERN = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -194,9 +201,8 @@ def judge(table, vdd):
     return figures
 
 
-def stress_figures(folder, vdd):
+def stress_figures(folder, vdd, table):
     """Sustained stress over VDD of the samplers and of the comparator's input pair, and the top plates' reach."""
-    table = fr.read_table(folder / "adc_stress.dat")
     text = stress_text(folder)
     figures = {}
     for (path, names), label in zip(STRESSED, ("sampler_p", "sampler_n", "comparator_pair")):
@@ -212,6 +218,37 @@ def stress_figures(folder, vdd):
     figures["top_plate_high_v"] = max(float(np.max(nodes[top])) for top in ("xdut.topp", "xdut.topn"))
     figures["top_plate_low_v"] = min(float(np.min(nodes[top])) for top in ("xdut.topp", "xdut.topn"))
     return figures
+
+
+def repeats_memory(table, stress_table, vdd):
+    """Largest drift of V(TOPP) - V(TOPN) over the repeats of a DC frame, in LSB at the top plates.
+
+    The LSB at the top plates comes from the frames themselves. Every DC input lies 0.25 LSB
+    from the threshold of its repeats, above it in some frames and below it in others, so the
+    difference of the two groups' first reads is half an LSB, with the array's attenuation and
+    the trim included.
+    """
+    found = fr.frames(table, vdd)
+    checked = fr.check(table, found, lut.quantized_tables()[LUT_SELECT])[:len(DC_INPUTS)]
+    if len(checked) < len(DC_INPUTS):
+        return math.nan, math.nan
+    time, nodes = stress.node_waveforms(stress_table)
+    difference = nodes["xdut.topp"] - nodes["xdut.topn"]
+    reads, residues = [], []
+    for item in checked:
+        start = round((item.frame.sample_time - 3.5 * TCLK) / TCLK) * TCLK
+        instants = [start + cycle * TCLK - READ_BEFORE for cycle in REPEAT_CYCLES]
+        reads.append(np.interp(instants, time, difference))
+        residues.append(item.v - item.frame.raw)
+    reads, residues = np.array(reads), np.array(residues)
+    above, below = residues > 0, residues < 0
+    if not above.any() or not below.any():
+        raise RuntimeError("the DC inputs lie on one side of their thresholds, so the LSB at the top plates is unknown")
+    lsb = abs(reads[above, 0].mean() - reads[below, 0].mean()) / 0.5
+    drift = np.max(np.abs(reads - reads[:, :1]), axis=1) / lsb
+    for value, change in zip(DC_INPUTS, drift):
+        print(f"repeats_frame: v = {value:.3f}, top-plate change over the repeats {change:.5f} LSB", file=sys.stderr)
+    return float(np.max(drift)), 1e3 * lsb
 
 
 def model_error(folder, table, vdd):
@@ -247,7 +284,9 @@ def main():
     figures = judge(table, vdd)
     figures["model_error_lsb"] = model_error(folder, table, vdd)
     figures["phi2_to_ckc_ns"] = phi2_to_ckc
-    figures.update(stress_figures(folder, vdd))
+    stress_table = fr.read_table(folder / "adc_stress.dat")
+    figures.update(stress_figures(folder, vdd, stress_table))
+    figures["repeats_memory_lsb"], figures["lsb_top_mv"] = repeats_memory(table, stress_table, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

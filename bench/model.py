@@ -241,6 +241,7 @@ def main():
     figures.update(
         sigma_lsb=sigma,
         production_sigma_lsb=production_sigma,
+        sigma_ratio=sigma / production_sigma,
         production_fit_lsb=production_fit,
         corner_fit_lsb=corner_fit,
         sigma_error_pct=max(production_error, corner_error),

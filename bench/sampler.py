@@ -29,9 +29,12 @@ AMPLITUDE = 0.75
 # distortion of the comparator's gate capacitance to the gain.
 LEAD_CYCLES = 4
 ALTERNATE = (1, -1, 1)
-RECORD = 28
+# Nineteen samples over two tone cycles put the tone at 241 kHz, near the converter's
+# Nyquist frequency, and keep harmonics 2 to 7 on bins of their own, at 0.73 of the
+# simulated time of the earlier record of 28 over three cycles.
+RECORD = 19
 CYCLES = 7
-TONE_CYCLES = 3
+TONE_CYCLES = 2
 FIN = TONE_CYCLES / (RECORD * CYCLES * TCLK)
 
 # Device bypass took a third off the run but moved the stress figure to 1.00086 VDD at

@@ -10,12 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from fracsar import spectrum, stress
 
-RECORD = 28
+RECORD = 19
 LSB = 3.0 / 1024
 SIDES = (("xsp", "inp"), ("xsn", "inn"))
 SUPPLY = "i(vdds)"
 FRAME = 2e-6
-MIN_SPAN = 10e-6
+# the run lasts 10.0 us (22 conversions of 7 cycles after a hold of 4), so a shorter
+# table means that ngspice stopped early
+MIN_SPAN = 9.8e-6
 SHOWN = 5
 
 # The bottom plates count as open when boost falls to 0.5 V above the input, near the

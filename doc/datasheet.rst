@@ -161,7 +161,7 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - 227 uW
      - typical Liberty
      - routed logic, vectorless
-   * - Model with noise off against the transistors, six DC inputs
+   * - Model with noise off against the transistors, four DC inputs
      - at most 1 LSB
      - 0 LSB
      - every corner

@@ -393,14 +393,15 @@ cases below came out of that review.
        default for a missing parameter, the adc bench dropped a short model list, and the tester
        refused a CSV record.
      - minor
-     - Plots redrawn from the CI run that the README names, six DC inputs in the datasheet,
+     - Plots redrawn from the CI run that the README names, the bench's DC inputs in the datasheet,
        tests with known answers and garbled inputs for tone_figures, linear_map, array_weights
        and sampled_noise_lsb, a model that stops on a missing, repeated or unknown parameter,
        an adc bench that fails on a short model record, and a tester that reads 'raw,k,toggle'.
      - pytest (tests/test_model.py, tests/test_adc_bench.py, tests/test_tester.py with the
        cases in tests/cases/tester/), and the CI run.
      - closed: 389 tests pass in that CI run, the plots of the README and the datasheet are
-       redrawn from it, the datasheet says six DC inputs, and the schematic array's capacitance,
+       redrawn from it, the datasheet gives the bench's DC inputs (six then, four since the adc
+       bench was cut to fit the CI budget), and the schematic array's capacitance,
        the crossings and the run-alone times have named runs
    * - R17
      - The flow's vectorless power gives the logic 227 uW, seven times the analog part.

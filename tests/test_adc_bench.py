@@ -21,7 +21,7 @@ def load(name):
 adc = load("adc")
 
 
-def table_of(results, inputs, trim=-5, calibration_frames=5):
+def table_of(results, inputs, trim=-5, calibration_frames=5, hold_cycles=3.5):
     """A read-back table with calibration frames, then one VALID per frame, each sampling its own DC input."""
     time = np.arange(0, adc.FIRST_TRACK + 11 * adc.TFRAME, 2e-9)
     table = {"time": time, "v(xdut.phi1e)": np.zeros_like(time),
@@ -43,7 +43,7 @@ def table_of(results, inputs, trim=-5, calibration_frames=5):
         window = (time >= track) & (time < track + adc.TFRAME)
         table["v(inp_src)"][window] = 0.75 + volts / 2
         table["v(inn_src)"][window] = 0.75 - volts / 2
-        table["v(xdut.phi1e)"][(time > track) & (time < track + 3.5 * adc.TCLK)] = VDD
+        table["v(xdut.phi1e)"][(time > track) & (time < track + hold_cycles * adc.TCLK)] = VDD
         valid = track + 31.5 * adc.TCLK
         for name, value, bits in (("raw", raw, 10), ("k", k, 5), ("corr", corr, 14)):
             for bit in range(bits):
@@ -67,7 +67,7 @@ def good_frames():
 
 def test_right_frames_give_zero_errors():
     figures = adc.judge(table_of(*good_frames()), VDD)
-    assert figures == {"frames_valid": 8, "calibration_frames": 5, "trim_units": -5, "startup_error_lsb": 0,
+    assert figures == {"frames_valid": len(adc.DC_INPUTS) + 2, "calibration_frames": 5, "trim_units": -5, "startup_error_lsb": 0,
                        "code_error_lsb": 0, "k_errors": 0, "corr_errors": 0, "test_errors": 0}
 
 
@@ -82,7 +82,7 @@ def test_each_kind_of_error_is_counted():
     results, inputs = good_frames()
     results[1] = (results[1][0] + 2, results[1][1], results[1][2])
     results[2] = (results[2][0], lut.REPEATS - results[2][1], results[2][2])
-    results[7] = (512, 0, 0)
+    results[len(adc.DC_INPUTS) + 1] = (512, 0, 0)
     figures = adc.judge(table_of(results, inputs), VDD)
     assert figures["code_error_lsb"] == 2
     assert figures["k_errors"] == 1
@@ -103,7 +103,8 @@ def test_no_valid_fails_start_up():
 
 def test_missing_frames_count_as_errors():
     results, inputs = good_frames()
-    figures = adc.judge(table_of(results[:5], inputs[:5]), VDD)
+    last = len(adc.DC_INPUTS) - 1
+    figures = adc.judge(table_of(results[:last], inputs[:last]), VDD)
     assert figures["code_error_lsb"] == 1023
     assert figures["k_errors"] == 1
     assert figures["corr_errors"] == 1
@@ -160,7 +161,7 @@ def stub_model(monkeypatch, rows):
     monkeypatch.setattr(adc.model_bench, "simulate", simulate)
 
 
-@pytest.mark.parametrize("rows", [[100, 901, 2, 1021], [100, 901, 2, 1021, 512, 512, 700], []],
+@pytest.mark.parametrize("rows", [[100, 901, 2], [100, 901, 2, 1021, 512], []],
                          ids=["fewer", "more", "none"])
 def test_model_record_of_another_length_fails(tmp_path, monkeypatch, rows):
     stub_model(monkeypatch, rows)
@@ -181,3 +182,47 @@ def test_model_run_on_the_dc_inputs_matches_ideal_frames(tmp_path, monkeypatch):
     monkeypatch.setattr(adc.model_bench, "array_parameters", lambda folder, temp: (ideal_weights(), 0.0))
     assert adc.model_error(tmp_path, table_of(*good_frames()), VDD) == 0
     assert (tmp_path / "model_dc.txt").read_text().count("\n") == len(adc.DC_INPUTS)
+
+
+# REPEATS MEMORY
+LSB_TOP = 2.6e-3
+
+
+def top_plates(results, drift_volts):
+    """V(TOPP) and V(TOPN) at 0.25 LSB from the repeats' threshold, each frame kicked by its own
+    step at the repeat clocks of cycles 14 to 29, whose kicks the reads before cycles 15 to 30 see."""
+    time = np.arange(0, adc.FIRST_TRACK + 11 * adc.TFRAME, 0.1e-9)
+    difference = np.zeros_like(time)
+    for index, (value, step) in enumerate(zip(adc.DC_INPUTS, drift_volts)):
+        start = adc.FIRST_TRACK + index * adc.TFRAME + 0.5 * adc.TCLK
+        raw = results[index][0]
+        frame = (time >= start) & (time < start + adc.TFRAME)
+        difference[frame] = (value - raw) * LSB_TOP
+        for cycle in range(14, 30):
+            difference[frame & (time >= start + cycle * adc.TCLK)] += step
+    return {"time": time, "v(xdut.topp)": 0.75 + difference / 2, "v(xdut.topn)": 0.75 - difference / 2}
+
+
+def test_repeats_memory_is_the_largest_drift_over_a_frame_in_lsb():
+    results, inputs = good_frames()
+    # PHI1E falls 1 ns after the falling CLK edge of cycle 3, as the clock generator gives it
+    table = table_of(results, inputs, hold_cycles=4 + 1e-9 / adc.TCLK)
+    drift = [0.0] * len(adc.DC_INPUTS)
+    drift[1] = -1e-6
+    memory, lsb_mv = adc.repeats_memory(table, top_plates(results, drift), VDD)
+    assert lsb_mv == pytest.approx(1e3 * LSB_TOP, rel=1e-6)
+    assert memory == pytest.approx(16 * 1e-6 / LSB_TOP, rel=1e-6)
+
+
+def test_repeats_memory_needs_residues_of_both_signs(monkeypatch):
+    monkeypatch.setattr(adc, "DC_INPUTS", tuple(round(value) + 0.25 for value in adc.DC_INPUTS))
+    results, inputs = good_frames()
+    table = table_of(results, inputs, hold_cycles=4 + 1e-9 / adc.TCLK)
+    plates = top_plates(results, [0.0] * len(adc.DC_INPUTS))
+    with pytest.raises(RuntimeError, match="one side"):
+        adc.repeats_memory(table, plates, VDD)
+
+
+def test_repeats_memory_without_frames_is_no_figure():
+    memory, lsb_mv = adc.repeats_memory(table_of([], []), top_plates([], []), VDD)
+    assert np.isnan(memory) and np.isnan(lsb_mv)

@@ -91,8 +91,9 @@ def test_known_thd_and_gain(tmp_path):
     found = figures(post.report(tmp_path, VDD, netlist))
     assert found["thd_db"] == pytest.approx(60.0, abs=0.05)
     assert found["top_gain"] == pytest.approx(GAIN, rel=1e-3)
-    assert found["held_span_lsb"] == pytest.approx(1023.0, abs=1.5)
-    assert found["signal_bin"] == 3
+    # nineteen samples over two cycles miss the crests by at most 1 - cos(pi / 19) of the amplitude
+    assert 1023.0 * np.cos(np.pi / 19) - 1.5 <= found["held_span_lsb"] <= 1023.0
+    assert found["signal_bin"] == bench.TONE_CYCLES
 
 
 def test_thd_scales_with_the_harmonic(tmp_path):
@@ -167,11 +168,12 @@ def test_record_holds_both_full_scales_and_a_coherent_tone():
     codes = bench.held_codes()
     record = codes[len(bench.ALTERNATE):]
     assert len(record) == post.RECORD
-    assert min(record) == 0 and max(record) == 1023
+    # the record comes within 2 LSB of both ends; the alternating lead reaches them
+    assert min(record) <= 2 and max(record) >= 1021
     assert [1023 if sign > 0 else 0 for sign in bench.ALTERNATE] == codes[:len(bench.ALTERNATE)]
-    # three cycles of the tone in the record, at 245 kHz near the Nyquist frequency of 250 kHz
+    # two cycles of the tone in the record, at 241 kHz near the Nyquist frequency of 250 kHz
     assert bench.FIN * post.RECORD * bench.CYCLES * bench.TCLK == pytest.approx(bench.TONE_CYCLES)
-    assert bench.FIN == pytest.approx(244.898e3, rel=1e-5)
+    assert bench.FIN == pytest.approx(240.602e3, rel=1e-5)
 
 
 def source_value(line, time):

@@ -113,3 +113,30 @@ microsecond for adc_typ alone at tt on commit a62a58a, against about 17.4 s befo
 attempts on the 8 s target were CHGTOL 1e-12 (codes moved), CHGTOL 1e-13 (taken) and a maximum
 step of 4 ns on top of it (no gain), so the target is not reached and stands in signoff/pending.
 The CI run's CPU minutes are in the README (Run times).
+
+CI budget
+---------
+
+After the fix above the CI run of 984d452 took 132.0 CPU minutes and 32.9 min of wall time on
+eight cores, against 90 and 30. Its faults phase alone lasted 18.7 min, most of it three
+sampler runs of the bulk fault in a row (each 440 s, against 255 s for the clean sampler,
+because the faulty wells forward-bias). So the benches that run the whole circuit or the
+sampler were cut instead:
+
+- The adc bench converts four DC inputs in place of six (100.25, 900.75, 2.25 and 1020.75),
+  which keeps both ends of the range, the step over the whole range and residues of both signs.
+  Its run is 27.6 us in place of 31.6 us. At tt every figure stayed the same (scratch run of
+  this tree against the CI run of 984d452). Mid-scale, 0.3 LSB from the MSB's threshold, is
+  decided by adc_typ at tt and by the TEST pair at every corner.
+- The sampler bench takes 19 conversions over two tone cycles (240.6 kHz) in place of 28 over
+  three (244.9 kHz), 10.0 us in place of 13.8 us. Without bypass it read 99.04 against 97.18 dB
+  of THD at tt and 91.55 against 91.72 dB at ss_cold, with the same stress at tt and 1.00023
+  against 1.00024 at ss_cold (scratch runs against the CI run of 984d452). The THD figure moves
+  with the record by about 2 dB, far inside its 68 dB limit.
+- adc_typ keeps its 12 judged frames, the fewest that reach both ends of the range and its middle.
+
+Every ngspice run also spends 5 to 8 s expanding the kit's FET subcircuits before its analysis
+(``rusage all``: 6.4 s for the model's short sampler deck, 4.7 s for the adc deck). The cost grows
+faster than the device count: without the two drivers the sampler deck expanded in 0.9 s.
+It matters for the short decks only (the model bench runs four of them at every corner).
+

@@ -43,10 +43,10 @@ The datasheet gives the same figures with its curves.
 | sampler THD (dB, schematic) | at least 68 | 91.7 | ss_cold | 91.7 to 101.6 | met |
 | sampler stress (x VDD, schematic) | at most 1.0 | 1.00024 | ss_cold | 1.00013 to 1.00024 | missed at every corner |
 | VDD plus reference current at tt (uA, transistors) | at most 45 | 34.1 | tt | | met |
-| model, noise off, against the transistors on six DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
+| model, noise off, against the transistors on four DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
 | whole circuit at tt, 12 frames of a full-scale sine (LSB, transistors) | at most 1 | 1 | tt | | met |
 | CORR of the sine frames against the LUT (wrong frames, transistors) | 0 | 0 | tt | | met |
-| whole circuit, six DC inputs (LSB, transistors) | at most 1 | 0 | every corner | 0 | met |
+| whole circuit, four DC inputs (LSB, transistors) | at most 1 | 0 | every corner | 0 | met |
 | first result after power enable and reset (LSB, transistors) | at most 1 | 0 | every corner | 0 | met |
 | calibration frames (transistors) | at most 6 | 5 | every corner | 5 | met |
 | PHI2 to the first comparator clock (ns, transistors) | at least 20 | 24.00 | ss_hot | 24.00 to 27.41 | met |
