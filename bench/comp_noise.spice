@@ -11,7 +11,8 @@ comp_noise: input-referred noise of sar_comp, estimated from .noise, with its ti
 * on its own, which takes some hundred ns at ss_cold. The top plates are reset until 700 ns,
 * the P-side group 5 steps up from 710 to 755 ns for the LSB, and six decisions follow from
 * 800 ns with the input alternating between -0.05 and +0.05 LSB. The large-signal check then
-* takes ten slots of three cycles.
+* takes ten slots of three cycles, its signs alternating so that each check starts from the
+* latch state that the one before it left, opposite to its own answer.
 .param tck=62.5n tedge=0.2n
 .param tslot={3*tck} tcheck=1300n
 .param small={0.05*3.0/576} tiny={0.1*3.0/576}
@@ -33,11 +34,11 @@ rcm vcm_src vcm 50
 * 512 (511, E, the trim groups and the dither unit), so 3.0 V / 576 of VREFN is one LSB.
 * The steps come in the low half of each cycle.
 vrefnp_a refnp_a 0 pulse(0 {small} {800n-25n} 1n 1n {tck-1n} {2*tck} 3)
-vrefnp_b refnp_a refnp_src pwl(0 0 {tcheck+9*tslot+100n} 0 {tcheck+9*tslot+101n} {-tiny})
+vrefnp_b refnp_a refnp_src pwl(0 0 {tcheck+8*tslot+100n} 0 {tcheck+8*tslot+101n} {-tiny}
++ {tcheck+9*tslot+1n} {-tiny} {tcheck+9*tslot+2n} 0)
 rrefnp refnp_src vrefnp 50
 vrefnn_a refnn_a 0 pulse(0 {small} {800n+tck-25n} 1n 1n {tck-1n} {2*tck} 3)
-vrefnn_b refnn_a refnn_src pwl(0 0 {tcheck+8*tslot+100n} 0 {tcheck+8*tslot+101n} {-tiny}
-+ {tcheck+9*tslot+1n} {-tiny} {tcheck+9*tslot+2n} 0)
+vrefnn_b refnn_a refnn_src pwl(0 0 {tcheck+9*tslot+100n} 0 {tcheck+9*tslot+101n} {-tiny})
 rrefnn refnn_src vrefnn 50
 
 * CLOCKS AND CONTROLS
@@ -60,44 +61,37 @@ rlow low_src low 1k
 * TRIAL 512 AND THE CHECK CODES
 * P side: group 9 on VREFP, the rest on VREFN. N side: the complement, E on VREFP.
 * Each check resets the top plates under one code and decides under another. Both sides
-* switch, so the top plates move apart around VCM as in the converter.
-vdp9 dp9_src 0 pwl(0 {vdd} {tcheck+100n} {vdd} {tcheck+100n+tedge} 0
-+ {tcheck+tslot+100n} 0 {tcheck+tslot+100n+tedge} {vdd})
+* switch, so the top plates move apart around VCM as in the converter. The negative check of
+* each size comes first, since the last decision of 0.05 LSB leaves OUTP high.
+vdp9 dp9_src 0 pwl(0 {vdd} {tcheck+1n} {vdd} {tcheck+1n+tedge} 0
++ {tcheck+100n} 0 {tcheck+100n+tedge} {vdd}
++ {tcheck+tslot+100n} {vdd} {tcheck+tslot+100n+tedge} 0
++ {tcheck+2*tslot+1n} 0 {tcheck+2*tslot+1n+tedge} {vdd})
 rdp9 dp9_src dp9 1k
-vdn9 dn9_src 0 pwl(0 0 {tcheck+100n} 0 {tcheck+100n+tedge} {vdd}
-+ {tcheck+tslot+100n} {vdd} {tcheck+tslot+100n+tedge} 0)
+vdn9 dn9_src 0 pwl(0 0 {tcheck+1n} 0 {tcheck+1n+tedge} {vdd}
++ {tcheck+100n} {vdd} {tcheck+100n+tedge} 0
++ {tcheck+tslot+100n} 0 {tcheck+tslot+100n+tedge} {vdd}
++ {tcheck+2*tslot+1n} {vdd} {tcheck+2*tslot+1n+tedge} 0)
 rdn9 dn9_src dn9 1k
-vdp8 dp8_src 0 pwl(0 0 {tcheck+2*tslot+1n} 0 {tcheck+2*tslot+1n+tedge} {vdd}
-+ {tcheck+2*tslot+100n} {vdd} {tcheck+2*tslot+100n+tedge} 0
-+ {tcheck+3*tslot+100n} 0 {tcheck+3*tslot+100n+tedge} {vdd}
-+ {tcheck+4*tslot+1n} {vdd} {tcheck+4*tslot+1n+tedge} 0)
+vdp8 dp8_src 0 pwl(0 0 {tcheck+2*tslot+100n} 0 {tcheck+2*tslot+100n+tedge} {vdd}
++ {tcheck+3*tslot+100n} {vdd} {tcheck+3*tslot+100n+tedge} 0)
 rdp8 dp8_src dp8 1k
-vdn8 dn8_src 0 pwl(0 {vdd} {tcheck+2*tslot+1n} {vdd} {tcheck+2*tslot+1n+tedge} 0
-+ {tcheck+2*tslot+100n} 0 {tcheck+2*tslot+100n+tedge} {vdd}
-+ {tcheck+3*tslot+100n} {vdd} {tcheck+3*tslot+100n+tedge} 0
-+ {tcheck+4*tslot+1n} 0 {tcheck+4*tslot+1n+tedge} {vdd})
+vdn8 dn8_src 0 pwl(0 {vdd} {tcheck+2*tslot+100n} {vdd} {tcheck+2*tslot+100n+tedge} 0
++ {tcheck+3*tslot+100n} 0 {tcheck+3*tslot+100n+tedge} {vdd})
 rdn8 dn8_src dn8 1k
-vdp7 dp7_src 0 pwl(0 0 {tcheck+4*tslot+1n} 0 {tcheck+4*tslot+1n+tedge} {vdd}
-+ {tcheck+4*tslot+100n} {vdd} {tcheck+4*tslot+100n+tedge} 0
-+ {tcheck+5*tslot+100n} 0 {tcheck+5*tslot+100n+tedge} {vdd}
-+ {tcheck+6*tslot+1n} {vdd} {tcheck+6*tslot+1n+tedge} 0)
+vdp7 dp7_src 0 pwl(0 0 {tcheck+4*tslot+100n} 0 {tcheck+4*tslot+100n+tedge} {vdd}
++ {tcheck+5*tslot+100n} {vdd} {tcheck+5*tslot+100n+tedge} 0)
 rdp7 dp7_src dp7 1k
-vdn7 dn7_src 0 pwl(0 {vdd} {tcheck+4*tslot+1n} {vdd} {tcheck+4*tslot+1n+tedge} 0
-+ {tcheck+4*tslot+100n} 0 {tcheck+4*tslot+100n+tedge} {vdd}
-+ {tcheck+5*tslot+100n} {vdd} {tcheck+5*tslot+100n+tedge} 0
-+ {tcheck+6*tslot+1n} 0 {tcheck+6*tslot+1n+tedge} {vdd})
+vdn7 dn7_src 0 pwl(0 {vdd} {tcheck+4*tslot+100n} {vdd} {tcheck+4*tslot+100n+tedge} 0
++ {tcheck+5*tslot+100n} 0 {tcheck+5*tslot+100n+tedge} {vdd})
 rdn7 dn7_src dn7 1k
 vdp5 dp5_src 0 pwl(0 0 710n 0 {710n+tedge} {vdd} 755n {vdd} {755n+tedge} 0)
 rdp5 dp5_src dp5 1k
-vdp2 dp2_src 0 pwl(0 0 {tcheck+6*tslot+1n} 0 {tcheck+6*tslot+1n+tedge} {vdd}
-+ {tcheck+6*tslot+100n} {vdd} {tcheck+6*tslot+100n+tedge} 0
-+ {tcheck+7*tslot+100n} 0 {tcheck+7*tslot+100n+tedge} {vdd}
-+ {tcheck+8*tslot+1n} {vdd} {tcheck+8*tslot+1n+tedge} 0)
+vdp2 dp2_src 0 pwl(0 0 {tcheck+6*tslot+100n} 0 {tcheck+6*tslot+100n+tedge} {vdd}
++ {tcheck+7*tslot+100n} {vdd} {tcheck+7*tslot+100n+tedge} 0)
 rdp2 dp2_src dp2 1k
-vdn2 dn2_src 0 pwl(0 {vdd} {tcheck+6*tslot+1n} {vdd} {tcheck+6*tslot+1n+tedge} 0
-+ {tcheck+6*tslot+100n} 0 {tcheck+6*tslot+100n+tedge} {vdd}
-+ {tcheck+7*tslot+100n} {vdd} {tcheck+7*tslot+100n+tedge} 0
-+ {tcheck+8*tslot+1n} 0 {tcheck+8*tslot+1n+tedge} {vdd})
+vdn2 dn2_src 0 pwl(0 {vdd} {tcheck+6*tslot+100n} {vdd} {tcheck+6*tslot+100n+tedge} 0
++ {tcheck+7*tslot+100n} 0 {tcheck+7*tslot+100n+tedge} {vdd})
 rdn2 dn2_src dn2 1k
 
 * SAMPLERS, DRIVERS AND ARRAY
@@ -190,19 +184,25 @@ meas tran v_mid find csa at=t_mid
 print lsb_top_mv supply_ua pd_ua decision_ns integration_ns v_mid
 
 * LARGE-SIGNAL CHECK
-* +-512, +-256, +-128, +-4 and +-0.1 LSB, each decided after a full reset, OUTP read just
-* before the next CK edge
-compose expect values 1 0 1 0 1 0 1 0 1 0
+* -512, +512, -256, +256, -128, +128, -4, +4, -0.1 and +0.1 LSB, each decided after a full
+* reset. OUTP is read just before CK rises and again just before the next CK edge. A check
+* counts as wrong unless OUTP started opposite to its answer, since a slow output would
+* otherwise pass by leaving the latch where it was.
+compose expect values 0 1 0 1 0 1 0 1 0 1
 let decision_errors = 0
 let k = 0
 while k < 10
+  let t_start = tcheck + 120n + k*tslot
+  let o_start = -1
+  meas tran o_start find v(outp) at=t_start
   let t_read = tcheck + 186n + k*tslot
   let o_read = -1
   meas tran o_read find v(outp) at=t_read
   let got = o_read gt vh
   let wrong = abs(got - expect[k])
-  let missing = o_read lt -0.5
-  let decision_errors = decision_errors + wrong + missing*(1 - wrong)
+  let held = (o_start gt vh) eq expect[k]
+  let missing = (o_read lt -0.5) + (o_start lt -0.5)
+  let decision_errors = decision_errors + ((wrong + held + missing) gt 0)
   let k = k + 1
 end
 print decision_errors

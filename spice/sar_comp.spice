@@ -1,8 +1,6 @@
 * sar_comp
 
 * GATES
-* Minimum gates. The NOR gates of the SR latch are the load of the StrongARM outputs, so
-* their PMOS are kept at the minimum width (0.42 um) to keep that load small.
 .subckt sar_comp_inv VDD VSS A Y
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,6 +28,22 @@ xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sar_comp_nor3
+
+* Output sense: a precharged node d that the StrongARM output discharges against a keeper,
+* buffered to Y for the latch. Its input sees d precharged at the start of every decision,
+* so its load does not depend on the previous decision. A latch gate driven straight from
+* SP and SN loads them according to the state it holds, and a NOR with a 2.52 um NMOS on SP
+* and SN decided the first 0.05 LSB input wrong at ff_hot_highp (scratch comp_noise, schematic).
+* The keeper turns off once Y rises, so no current flows while the winning output sits
+* 0.5 V below VDD. A static inverter with a weak pull-up drew up to 32 uA there (DC sweep,
+* schematic) and added 2.2 uA to the supply at ff_hot_highp (comp_noise, schematic).
+.subckt sar_comp_sense VDD VSS A EV Y
+xmpre d EV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in reset
+xmk d Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, sets the threshold; at l=2 the loser tripped it at ff_hot_lv
+xmn d A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low-Vt for ss_cold
+xmpo Y d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmno Y d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sar_comp_sense
 
 
 * BIAS CELL
@@ -137,14 +151,26 @@ xi1 VDD VSS PD pdb sar_comp_inv
 xg1 VDD VSS CK pdb evb sar_comp_nand2
 xb VDD VSS PD vbp vbn sar_comp_bias
 xc VDD VSS INP INN evb vbp vbn x1 x2 sp sn sar_comp_core
-* SR latch: sp sets q, sn resets it, PD forces q = 0; both low in reset, so it holds
-xl1 VDD VSS sn PD qn q sar_comp_nor3
-xl2 VDD VSS sp q qn sar_comp_nor2
+* OUTPUT SENSE
+* The winning output of a large input rises only as fast as the pair's common source, about
+* 22 mV/ns at ff_hot_highp, and the NOR gates, which switch at 0.85 V there, caught it late
+* or not at all. The sense switches at 0.72 V at ff_hot_highp, 0.66 V at ff_hot_lv and
+* 0.91 V at ss_cold_hv (slow ramp, schematic). The losing output of a small input peaks at
+* 0.58 V at ff_hot_highp and 0.61 V at ff_hot_lv before it falls back (comp_noise,
+* schematic), and a trip by the loser holds until reset, so the threshold stays above it.
+xi2 VDD VSS evb ev sar_comp_inv
+xs1 VDD VSS sp ev spl sar_comp_sense
+xs2 VDD VSS sn ev snl sar_comp_sense
+* SR latch: spl sets q, snl resets it, PD forces q = 0; both low in reset, so it holds
+xl1 VDD VSS snl PD qn q sar_comp_nor3
+xl2 VDD VSS spl q qn sar_comp_nor2
 xo1 VDD VSS qn OUTP sar_comp_inv
 xo2 VDD VSS q OUTN sar_comp_inv
 * wiring
 cwvbp vbp VSS 3f $ bias line to the tail, injectors and guard
 cwvbn vbn VSS 2f
+cwspl spl VSS 1f
+cwsnl snl VSS 1f
 cwq q VSS 1f
 cwqn qn VSS 1f
 .ends sar_comp
