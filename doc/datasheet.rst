@@ -100,7 +100,7 @@ and CORR are registered with VALID in cycle 31.
 Results
 -------
 
-The figures are from the CI run of commit 984d452 on a clean clone (`bash .ci/run` with an empty
+The figures are from the CI run of commit 0f21e10 on a clean clone (`bash .ci/run` with an empty
 HOME, `signoff run` over the corners tt, ss_hot, ss_cold, ff_hot and ff_cold). "Model" rows come
 from the real-number model with its parameters from block runs at the same corner; "schematic"
 rows simulate the comparator, sampler, drivers and clock generator from their netlists with the
@@ -118,24 +118,29 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - Source
    * - SNDR after estimation, full-scale tone near Nyquist, 2^14 points
      - at least 59 dB
-     - 60.7 dB
+     - 60.8 dB
      - ff_cold
      - model
    * - SNR gain of CORR over RAW
      - at least 4 dB
-     - 5.2 dB
+     - 5.3 dB
      - ff_cold
      - model
    * - Injected sigma recovered from 256 TEST conversions
      - at most 15 %
-     - 4.8 %
+     - 4.2 %
      - ff_hot
      - model
    * - Comparator input-referred noise (estimate from .noise)
      - 0.4 to 1.0 LSB
-     - 0.540 to 0.691 LSB
+     - 0.547 to 0.708 LSB
      - ss_cold, ff_hot
      - schematic
+   * - Comparator noise at the corner over its 27 C value on the same process
+     - 0.92 to 1.08
+     - 1.245 (missed)
+     - ff_hot
+     - model
    * - INL from capacitor mismatch, 40 fixed-seed samples
      - at most 0.5 LSB
      - 0.095 LSB
@@ -143,7 +148,7 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - extracted array
    * - Sampler THD, full-scale input near Nyquist
      - at least 68 dB
-     - 91.7 dB
+     - 91.5 dB
      - ss_cold
      - schematic
    * - Largest voltage across two terminals of a sampler device, 1 ns or more
@@ -153,7 +158,7 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - schematic
    * - VDD plus reference current at 500 kS/s, logic excluded
      - at most 45 uA
-     - 34.1 uA
+     - 34.5 uA
      - tt
      - transistors
    * - Logic power at 16 MHz, reported separately
@@ -176,19 +181,24 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - 1 LSB
      - tt
      - transistors
+   * - Top plates' change over the 17 repeats of a DC frame
+     - at most 0.007 LSB
+     - 0.0023 LSB
+     - ff_hot
+     - transistors
    * - Comparator offset after the trim, 20 samples
      - at most 0.5 LSB
-     - 0.469 LSB
-     - tt sample 3
+     - 0.219 LSB
+     - tt samples 6, 7, 14
      - schematic
    * - Comparator offset drift, 20 samples
      - at most 0.5 LSB per 40 C
      - 0.560 LSB (missed)
-     - tt sample 3
+     - tt samples 3, 9
      - schematic
    * - Offset left by calibration, three sigma over 200 power-ups
      - at most 0.5 LSB
-     - 0.97 LSB (missed)
+     - 0.98 LSB (missed)
      - ff_hot
      - model
    * - Logic bench failures, frames checked, unknown outputs after reset
@@ -203,19 +213,19 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - routed logic
    * - Stretch: SNDR
      - at least 62 dB
-     - 60.7 dB (missed)
+     - 60.8 dB (missed)
      - ff_cold
      - model
    * - Stretch: Bayes over the best linear map of K
      - at least 1 dB
-     - -1.9 dB (missed)
+     - -1.8 dB (missed)
      - ff_cold
      - model
 
 The SNDR run calibrates and then leaves the comparator exactly 1 LSB from zero toward code 0,
 the whole offset budget, where CORR saturates while the tone still reaches -0.5. The tester's
 LUT choice at 27 C is kept at every corner. At ff_cold it takes the 0.75 LSB table for a true
-sigma of 0.545 LSB, because the same die reaches 0.69 LSB at ff_hot, and the SNDR there is the
+sigma of 0.550 LSB, because the same die reaches 0.71 LSB at ff_hot, and the SNDR there is the
 lowest of the corners. The missed stress rows, of the sampler alone (schematic) and of the whole
 circuit (transistors), exceed VDD by 0.02 to 0.08 %, on excursions of internal sampler nodes past
 their rails for just over 1 ns.
@@ -246,8 +256,8 @@ Sigma fit and LUT choice
   does not converge, is refused. Sigma at one process moves with temperature, so the tester
   picks the LUT with the smallest worst-case error over 0.9 to 1.25 times the fitted sigma.
   The spread is that of the comparator's noise estimate from 27 C to both ends of the temperature
-  range at one process: 0.98 to 1.12 times on ss and 0.96 to 1.21 times on ff (model bench,
-  schematic comparator), which 0.9 to 1.25 covers with some margin. A fitted sigma below 0.417 LSB
+  range at one process: 0.99 to 1.10 times on ss and 0.97 to 1.25 times on ff (model bench,
+  schematic comparator, CI run of 0f21e10), which 0.9 to 1.25 only just covers on ff. A fitted sigma below 0.417 LSB
   then selects LUT 0, up to 0.573 LSB LUT 1, up to 0.767 LSB LUT 2, and LUT 3 above.
 
 Power-down

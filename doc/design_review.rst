@@ -336,9 +336,11 @@ cases below came out of that review.
        least five times its run.
      - `make speed`, and the CI run's own times in the README (Run times).
      - open: adc_typ's deck takes 10.6 s of CPU a simulated microsecond alone (`make speed`,
-       a62a58a) against 17.4 s before and 8 s needed, and the CI run of 984d452 took 132.0 CPU
-       minutes and 32.9 min against 90 and 30. Its two-core estimate is 75 min, within 120, and
-       every time-out is at least five times its run
+       a62a58a) against 17.4 s before and 8 s needed. The adc and sampler benches were cut to
+       fewer frames, and the CI run of 0f21e10 took 181.1 CPU minutes and 35.6 min against 90
+       and 30, on an afternoon when the reference run took 1.45 times as long as on the day of
+       the CI run of 984d452 (132.0 CPU minutes). Its two-core estimate is 105 min, within 120,
+       and every time-out is at least five times its run
    * - R10
      - no_overstress cannot be met with full-rail logic, so the planted bulk fault catches
        nothing.
@@ -357,7 +359,10 @@ cases below came out of that review.
      - serious
      - An injector bias with about half the temperature slope, and a narrower widening.
      - A row on sigma at the corner over sigma at 27 C (model bench).
-     - open: the injector bias is unchanged
+     - open: sigma_over_temperature is printed and stands in signoff/pending. An injector bias
+       of its own held sigma within 4 % of its 27 C value but did not settle before comp_noise's
+       decisions at four corners and was not taken (design-failure note 'sar_comp: noise rises
+       with temperature (open)')
    * - R12
      - At ff with high passives the winning StrongARM output stays below the NOR threshold of the
        latch when CK falls, so the -512 LSB check fails.
@@ -365,7 +370,10 @@ cases below came out of that review.
      - A lower NOR threshold or a bias that does not fall with the resistor, and every
        large-signal check starts from the opposite latch state.
      - comp_noise at every corner, and the crossings rerun.
-     - open: the crossings row stays in signoff/pending
+     - closed: each StrongARM output drives a precharged sense that switches at 0.72 V at ff
+       with high passives, and comp_noise starts every check from the opposite latch state. The
+       comparator of 3f6238b fails that bench twice at ff_hot_highp, the mended one decides
+       every check at the six crossings and the five corners (README, Crossings)
    * - R13
      - The 0.5 LSB trim step makes the trim two-valued near a rounding boundary, a floor of
        0.75 LSB for calibration_noise.
@@ -386,7 +394,10 @@ cases below came out of that review.
      - serious
      - The adc bench prints the change of the top-plate difference over the repeats of a frame.
      - A row at every corner on transistors.
-     - open: not yet printed
+     - closed: repeats_memory (at most 0.007 LSB, the variant's 0.05 LSB over 113 repeats
+       scaled to 16 decisions). At tt the adc bench read 0.0025 LSB at RELTOL 1e-4 and 0.0004
+       LSB at 1e-5 on the same frames (scratch runs on 753e5cd), so the transient resolves the
+       limit and the real drift is about 0.0004 LSB a frame
    * - R16
      - Plots and figures named runs that did not make them, the datasheet said four DC inputs,
        tone_figures passed with its SNR gain doubled or a sign swapped, the model kept an ideal
@@ -450,16 +461,16 @@ in numpy and simulated no circuit.
      - serious
      - A slope near zero.
      - The sigma-ratio row of the model bench.
-     - open
+     - open: see R11
    * - V4
      - The runs' own budgets summed to 170 CPU minutes against 90, and the new parts add 40 to 50.
      - serious
      - A budget table with its counts, a shorter variant run, and the speed measured with the
        extracted blocks before the target is relied on.
      - The CI run's CPU minutes in the README.
-     - open: the budget table stands in the plan, and the CI run of 984d452 took 132.0 CPU
-       minutes against 90 (README, Run times). The variant's run and the speed with the extracted
-       blocks wait for those parts
+     - open: the budget table stands in the plan, and the CI run of 0f21e10 took 181.1 CPU
+       minutes against 90 on a slower afternoon (README, Run times). The variant's run and the
+       speed with the extracted blocks wait for those parts
    * - V5
      - A 12-bit code made by rounding CORR / 4 wraps 4095.75 to 0 and drops the TEST flag.
      - minor

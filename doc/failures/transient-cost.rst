@@ -140,3 +140,13 @@ Every ngspice run also spends 5 to 8 s expanding the kit's FET subcircuits befor
 faster than the device count: without the two drivers the sampler deck expanded in 0.9 s.
 It matters for the short decks only (the model bench runs four of them at every corner).
 
+The CI run of 0f21e10, with these cuts and the comparator's new output sense, took 181.1 CPU
+minutes and 35.6 min of wall time. The machine was slower that afternoon: the first 6 us of the
+adc deck at tt with the old comparator, a fixed amount of work (35086 Newton iterations), took
+58.5 s of analysis against 39.2 s that morning. Every run took 1.3 to 1.6 times its time in the
+CI run of 984d452. The output sense adds 9 % of Newton iterations to the whole circuit (38379
+against 35086 for that deck). `make speed` on 0f21e10 that afternoon gave 67.9 s of CPU for
+comp_noise (46.8 s on a62a58a) and 19.45 s of CPU a simulated microsecond for adc_typ (10.6 s),
+which scale to about 13.4 s on the earlier machine. The budget is missed and stands in
+signoff/pending.
+

@@ -22,27 +22,28 @@ at every power-up.
 
 ## Results
 
-The tables are spec/table.md and spec/values.csv of the CI run of commit 984d452 on a clean clone
+The tables are spec/table.md and spec/values.csv of the CI run of commit 0f21e10 on a clean clone
 (`bash .ci/run` with an empty HOME, `signoff run` over the five corners tt, ss_hot, ss_cold, ff_hot
 and ff_cold). Each row names its source. "Schematic" rows simulate the comparator, sampler, drivers
 and clock generator from their schematics with the kit's models, and the capacitor array is the
 extracted layout in every bench that holds it. "Transistors" rows simulate the whole converter with
 every analog block as transistors (schematic blocks, extracted array) and the logic as its RTL.
 "Model" rows come from the real-number model, whose parameters the model bench takes from block runs
-at the same corner (see Model). That run ended in SIGNOFF OPEN for fracresidue_sar (27 of 31 spec
+at the same corner (see Model). That run ended in SIGNOFF OPEN for fracresidue_sar (28 of 33 spec
 items passed, every failed item standing in signoff/pending) and in SIGNOFF PASS for sar_cdac_array.
 The datasheet gives the same figures with its curves.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| SNDR after estimation, full-scale tone near Nyquist, 2^14 points (dB, model) | at least 59 | 60.69 | ff_cold | 60.69 to 62.84 | met |
-| SNR gain of CORR over RAW (dB, model) | at least 4 | 5.17 | ff_cold | 5.17 to 7.55 | met |
-| sigma recovered from 256 TEST conversions (% error, model) | at most 15 | 4.85 | ff_hot | 2.90 to 4.85 | met |
-| comparator noise, estimate from .noise (LSB, schematic) | 0.4 to 1.0 | 0.540 | ss_cold | 0.540 to 0.691 | met |
+| SNDR after estimation, full-scale tone near Nyquist, 2^14 points (dB, model) | at least 59 | 60.75 | ff_cold | 60.75 to 62.84 | met |
+| SNR gain of CORR over RAW (dB, model) | at least 4 | 5.28 | ff_cold | 5.28 to 7.55 | met |
+| sigma recovered from 256 TEST conversions (% error, model) | at most 15 | 4.23 | ff_hot | 2.56 to 4.23 | met |
+| comparator noise, estimate from .noise (LSB, schematic) | 0.4 to 1.0 | 0.708 | ff_hot | 0.547 to 0.708 | met |
+| comparator noise at the corner over 27 C, same process (model) | 0.92 to 1.08 | 1.245 | ff_hot | 0.968 to 1.245 | missed at ss_hot and ff_hot |
 | INL, 40 mismatch samples, extracted array (LSB) | at most 0.5 | 0.095 | tt sample 24 | 0.027 to 0.095 | met |
-| sampler THD (dB, schematic) | at least 68 | 91.7 | ss_cold | 91.7 to 101.6 | met |
-| sampler stress (x VDD, schematic) | at most 1.0 | 1.00024 | ss_cold | 1.00013 to 1.00024 | missed at every corner |
-| VDD plus reference current at tt (uA, transistors) | at most 45 | 34.1 | tt | | met |
+| sampler THD (dB, schematic) | at least 68 | 91.5 | ss_cold | 91.5 to 101.1 | met |
+| sampler stress (x VDD, schematic) | at most 1.0 | 1.00024 | ss_cold | 1.00014 to 1.00024 | missed at every corner |
+| VDD plus reference current at tt (uA, transistors) | at most 45 | 34.5 | tt | | met |
 | model, noise off, against the transistors on four DC inputs (LSB) | at most 1 | 0 | every corner | 0 | met |
 | whole circuit at tt, 12 frames of a full-scale sine (LSB, transistors) | at most 1 | 1 | tt | | met |
 | CORR of the sine frames against the LUT (wrong frames, transistors) | 0 | 0 | tt | | met |
@@ -54,20 +55,21 @@ The datasheet gives the same figures with its curves.
 | CORR against the LUT on transistors (wrong frames) | 0 | 0 | every corner | 0 | met |
 | TEST pair at +0.9 V (wrong frames, transistors) | 0 | 0 | every corner | 0 | met |
 | stress of the samplers and the comparator's pair in the whole circuit (x VDD, transistors) | at most 1.0 | 1.00083 | ss_hot | 1.00019 to 1.00083 | missed at every corner |
+| top plates' change over the 17 repeats of a DC frame (LSB, transistors) | at most 0.007 | 0.0023 | ff_hot | 0.0006 to 0.0023 | met |
 | comparator decisions, 0.3 mV to 1.5 V (wrong decisions, schematic) | 0 | 0 | every corner | 0 | met |
-| comparator offset after the trim, 20 samples at tt (LSB, schematic) | at most 0.5 | 0.469 | tt sample 3 | 0.031 to 0.469 | met |
-| comparator offset drift, 20 samples at tt (LSB per 40 C, schematic) | at most 0.5 | 0.560 | tt sample 3 | 0.037 to 0.560 | missed in one sample |
-| offset left by calibration, three sigma over 200 power-ups (LSB, model) | at most 0.5 | 0.97 | ff_hot | 0.77 to 0.97 | missed at every corner |
+| comparator offset after the trim, 20 samples at tt (LSB, schematic) | at most 0.5 | 0.219 | tt samples 6, 7 and 14 | 0.031 to 0.219 | met |
+| comparator offset drift, 20 samples at tt (LSB per 40 C, schematic) | at most 0.5 | 0.560 | tt samples 3 and 9 | 0.037 to 0.560 | missed in two samples |
+| offset left by calibration, three sigma over 200 power-ups (LSB, model) | at most 0.5 | 0.98 | ff_hot | 0.78 to 0.98 | missed at every corner |
 | logic bench: failures, frames checked (RTL) | 0, at least 256 | 0, 567 | Icarus | | met |
 | unknown output bits after reset (RTL) | 0 | 0 | Icarus | | met |
 | routing and antenna violations (routed logic) | 0 | 0 | stock flow | | met |
 | setup and hold slack, slow corner, 5 % derate (ns, routed logic) | at least 0 | 0.183, 0.337 | ss_100C_1v60 | | met |
 | setup and hold slack, fast corner, 5 % derate (ns, routed logic) | at least 0 | 2.202, 0.148 | ff_n40C_1v95 | | met |
 | logic power at 16 MHz (uW, routed logic, reported) | none | 227 | tt_025C_1v80 | | reported |
-| stretch: SNDR (dB, model) | at least 62 | 60.69 | ff_cold | 60.69 to 62.84 | missed at ff_hot and ff_cold |
-| stretch: Bayes over the best linear map of K (dB, model) | at least 1 | -1.94 | ff_cold | -1.94 to 0.42 | missed at every corner |
+| stretch: SNDR (dB, model) | at least 62 | 60.75 | ff_cold | 60.75 to 62.84 | missed at ff_hot and ff_cold |
+| stretch: Bayes over the best linear map of K (dB, model) | at least 1 | -1.85 | ff_cold | -1.85 to 0.42 | missed at every corner |
 
-The four missed rows, and the planted fault that depends on one of them, stand in signoff/pending
+The five missed rows, and the planted fault that depends on one of them, stand in signoff/pending
 with their figures:
 
 - The two stress rows miss by 0.02 % (sampler bench) and 0.08 % (whole circuit), on excursions of
@@ -76,8 +78,11 @@ with their figures:
   the attempts on them and the analysis.
 - The planted fault with the sampler's bulk on VSS cannot be caught while the sampler's stress row is
   unmet.
-- The drift row misses in one of the 20 samples, whose untrimmed offset is 11.7 LSB (design-failure
-  note "sar_comp: offset drift too large for a 40 C recalibration interval").
+- The drift row misses in two of the 20 samples, one of them with an untrimmed offset of 11.8 LSB
+  (design-failure note "sar_comp: offset drift too large for a 40 C recalibration interval").
+- The comparator's noise rises 1.10 times on ss and 1.25 times on ff from 27 C to 125 C, because
+  the injectors' current rises with temperature (design-failure note "sar_comp: noise rises with
+  temperature (open)").
 - The calibration row misses because the trim's step of 0.5 LSB alone puts three sigma at 0.75 LSB
   (design-failure note "Calibration: the offset left after calibration spreads more than the noise
   budget").
@@ -87,7 +92,7 @@ as a separate figure (0.595 to 0.657 of it over the corners, schematic). The des
 "sar_sampler: kit well diodes stall the transient" gives the reason for that bound.
 
 The supply figure adds the magnitudes of each source's average current over twelve whole frames of
-adc_typ (transistors): VDD 6.93 uA, VREFP 13.59 uA, VREFN 13.55 uA (sunk) and VCM 0.0001 uA. VREFN
+adc_typ (transistors): VDD 7.34 uA, VREFP 13.59 uA, VREFN 13.55 uA (sunk) and VCM 0.0001 uA. VREFN
 sinks about what VREFP sources, because conventional switching charges the plates from one reference
 and discharges them into the other. Logic power is not in it. The flow bench reports it separately
 (227 uW at 16 MHz on the typical Liberty corner, a vectorless estimate with an activity of 0.1 on
@@ -146,18 +151,19 @@ Each figure below is from the CI run of the Results (schematic, extracted array)
 
 | block | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| sar_comp | noise (LSB, estimate from .noise) | 0.558 | 0.613 | 0.540 | 0.691 | 0.545 |
-| sar_comp | decision of 0.05 LSB (ns) | 14.8 | 15.5 | 21.4 | 10.8 | 13.1 |
-| sar_comp | current at 27 decisions a frame (uA) | 4.64 | 5.04 | 3.09 | 8.06 | 4.79 |
-| sar_sampler | THD (dB) | 97.2 | 101.6 | 91.7 | 95.7 | 95.2 |
-| sar_sampler | top plates open before the bottom plates (ns) | 1.99 | 3.01 | 2.97 | 1.56 | 1.36 |
-| sar_sampler | current of both samplers (uA) | 0.73 | 0.91 | 0.60 | 19.0 | 0.78 |
+| sar_comp | noise (LSB, estimate from .noise) | 0.559 | 0.610 | 0.547 | 0.708 | 0.550 |
+| sar_comp | decision of 0.05 LSB (ns) | 14.4 | 15.2 | 21.0 | 10.3 | 12.7 |
+| sar_comp | current at 27 decisions a frame (uA) | 5.12 | 5.48 | 3.41 | 8.67 | 5.28 |
+| sar_sampler | THD (dB) | 99.0 | 101.1 | 91.5 | 96.8 | 96.9 |
+| sar_sampler | top plates open before the bottom plates (ns) | 1.99 | 3.01 | 2.99 | 1.56 | 1.36 |
+| sar_sampler | current of both samplers (uA) | 0.73 | 0.91 | 0.60 | 19.0 | 0.79 |
 | whole circuit | highest top plate (V) | 1.41 | 1.42 | 1.52 | 1.40 | 1.39 |
-| whole circuit | lowest top plate (V) | -0.023 | 0.000 | -0.066 | 0.000 | -0.153 |
+| whole circuit | lowest top plate (V) | -0.023 | 0.000 | -0.066 | 0.000 | -0.152 |
 | whole circuit | comparator pair stress (x VDD) | 0.78 | 0.87 | 0.93 | 0.70 | 0.72 |
+| whole circuit | LSB at the top plates (mV) | 2.55 | 2.60 | 2.60 | 2.62 | 2.52 |
 
-The comparator's untrimmed offset is 5.2 LSB sigma, at most 11.7 LSB, over the 20 samples of
-comp_offset, well inside the trim range of +-31.5 LSB. The samplers' current at ff_hot is leakage of
+The comparator's untrimmed offset is 5.1 LSB sigma, at most 11.8 LSB at 27 C and 12.8 LSB over
+the temperature range, over the 20 samples of comp_offset, well inside the trim range of +-31.5 LSB. The samplers' current at ff_hot is leakage of
 the holding devices in the hold. The extracted array's top plates carry 6.42 pF (TOPP) and 6.41 pF (TOPN), of which 0.908 and
 0.910 is in the sampled groups, against 5.92 pF and 0.941 for the schematic array (dac_inl at tt
 without mismatch, `signoff sim signoff/sar_cdac_array.toml dac_inl --corner tt --samples 0`, with
@@ -193,19 +199,19 @@ moves a DC level by less than 0.01 LSB. The model bench of the CI run of the Res
 
 | corner | sigma (LSB) | sigma at 27 C | fitted | LUT | SNDR (dB) | raw SNDR (dB) | calibration, 3 sigma (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.558 | 0.558 | 0.570 | 1 | 62.84 | 55.54 | 0.80 |
-| ss_hot | 0.613 | 0.550 | 0.561 | 1 | 62.35 | 55.04 | 0.85 |
-| ss_cold | 0.540 | 0.550 | 0.565 | 1 | 62.81 | 55.69 | 0.77 |
-| ff_hot | 0.691 | 0.569 | 0.584 | 2 | 61.54 | 54.33 | 0.97 |
-| ff_cold | 0.545 | 0.569 | 0.583 | 2 | 60.69 | 55.66 | 0.77 |
+| tt | 0.559 | 0.559 | 0.571 | 1 | 62.84 | 55.53 | 0.81 |
+| ss_hot | 0.610 | 0.553 | 0.564 | 1 | 62.38 | 55.06 | 0.84 |
+| ss_cold | 0.547 | 0.553 | 0.564 | 1 | 62.78 | 55.61 | 0.78 |
+| ff_hot | 0.708 | 0.569 | 0.584 | 2 | 61.51 | 54.19 | 0.98 |
+| ff_cold | 0.550 | 0.569 | 0.583 | 2 | 60.75 | 55.61 | 0.79 |
 
 The tester widens the fitted sigma to 0.9 to 1.25 times before it picks the table with the least
-worst-case error, because one die's sigma moves from 27 C to the ends of the range (0.98 to 1.12
-times on ss and 0.96 to 1.21 times on ff in these runs). On ff this picks the 0.75 LSB table, which
-costs about 2 dB at ff_cold's sigma against the 0.55 LSB table (the sweep at tt in the datasheet,
-section Curves) and keeps ff_hot above 61 dB. The Bayes correction beats the best odd linear map of K
-by 0.08 to 0.42 dB, and at ff_cold, with the wider table, it loses 1.9 dB to it. The stretch row of
-1 dB is not met.
+worst-case error, because one die's sigma moves from 27 C to the ends of the range (0.99 to 1.10
+times on ss and 0.97 to 1.25 times on ff in these runs, so the widening now only just covers ff).
+On ff this picks the 0.75 LSB table, which costs about 2 dB at ff_cold's sigma against the 0.55 LSB
+table (the sweep at tt in the datasheet, section Curves) and keeps ff_hot above 61 dB. The Bayes
+correction beats the best odd linear map of K by 0.19 to 0.42 dB, and at ff_cold, with the wider
+table, it loses 1.8 dB to it. The stretch row of 1 dB is not met.
 
 ## Logic and flow
 
@@ -233,9 +239,9 @@ reruns its row at every corner. The results are those of the CI run of the Resul
 | fault | patch | must fail | result in the CI run |
 |---|---|---|---|
 | cdac_track_repeated | two met2 tracks of the array laid on each other | lvs of sar_cdac_array | caught |
-| comp_injector_width | both injectors of sar_comp 300 um wide in place of 30 um | comparator_noise | caught, 1.21 to 2.20 LSB |
-| comp_injector_width_sndr | the same patch | sndr | caught, 50.5 to 58.2 dB (model) |
-| comp_guard_kill_swapped | the gates of the guard's two kill devices swapped | comparator_large_signal | caught, 2 to 4 wrong decisions |
+| comp_injector_width | both injectors of sar_comp 300 um wide in place of 30 um | comparator_noise | caught, 1.20 to 2.32 LSB |
+| comp_injector_width_sndr | the same patch | sndr | caught, 50.0 to 58.3 dB (model) |
+| comp_guard_kill_swapped | the gates of the guard's two kill devices swapped | comparator_large_signal | caught, 3 to 5 wrong decisions |
 | logic_toggle_on_dropped_frame | the TEST toggle advances on a frame with no VALID | logic_bench | caught, 557 failed checks |
 | sampler_bulk_on_vss | the boosted switches' bulk on VSS | no_overstress | cannot catch while no_overstress is unmet (1.65 to 1.84 VDD with the fault), listed in signoff/pending |
 
@@ -248,79 +254,101 @@ checks fail. Both comparator faults are aimed at comp_noise, the shortest bench 
 
 Outside the corners, the shortest bench of each block and the adc bench were run once where the
 ranges of the specification cross, with `signoff sim` on a scratch configuration that includes
-signoff/fracresidue_sar.toml and adds each crossing as a corner. All runs are of commit a62a58a
-(schematic blocks, extracted array, whole circuit on transistors for adc).
+signoff/fracresidue_sar.toml and adds each crossing as a corner. The sampler runs are of commit
+a62a58a. The comp_noise and adc runs are of the comparator with the output sense: the adc runs of
+commit 0f21e10, except the one at ff, 125 C with high passives, which ran on a copy with the same
+comparator before the adc bench printed the repeats memory, and the comp_noise runs of the
+comparator and bench of 0f21e10 (schematic blocks, extracted array, whole circuit on transistors
+for adc). The comp_noise bench starts every large-signal check
+from the opposite latch state.
 
 | case | bench | result |
 |---|---|---|
-| ss, -40 C, 1.98 V | comp_noise | 0.533 LSB, decision 17.6 ns, no wrong decision |
-| ff, 125 C, 1.62 V | comp_noise | 0.658 LSB, decision 11.1 ns, no wrong decision |
-| ss, 125 C and -40 C, 1.62 V, low passives | comp_noise | 0.594 and 0.533 LSB, no wrong decision |
-| ff, 125 C and -40 C, 1.98 V, high passives | comp_noise | 0.669 and 0.553 LSB, one wrong decision at 125 C (the check at -512 LSB), none at -40 C |
+| ss, -40 C, 1.98 V | comp_noise | 0.537 LSB, decision 17.3 ns, no wrong decision |
+| ff, 125 C, 1.62 V | comp_noise | 0.660 LSB, decision 10.5 ns, no wrong decision |
+| ss, 125 C and -40 C, 1.62 V, low passives | comp_noise | 0.592 and 0.538 LSB, no wrong decision |
+| ff, 125 C and -40 C, 1.98 V, high passives | comp_noise | 0.673 and 0.559 LSB, no wrong decision |
 | ss, -40 C, 1.98 V | sampler | THD 102.4 dB, stress 1.0002 VDD |
 | ff, 125 C, 1.62 V | sampler | THD 96.4 dB, stress 1.0002 VDD |
-| ss, -40 C, 1.98 V | adc | every DC, K, CORR, TEST and start-up row right, trim 0 in 5 frames, stress 1.0005 VDD, lowest top plate -0.30 V |
-| ff, 125 C, 1.62 V | adc | every row right, stress 1.0004 VDD |
-| ss, -40 C, 1.62 V, low passives | adc | every row right, stress 1.0007 VDD |
-| ff, 125 C, 1.98 V, high passives | adc | every row right, stress 1.0002 VDD |
+| ss, -40 C, 1.98 V | adc | every DC, K, CORR, TEST and start-up row right, trim 0 in 5 frames, stress 1.0005 VDD, lowest top plate -0.30 V, repeats memory 0.0007 LSB |
+| ff, 125 C, 1.62 V | adc | every row right, stress 1.0004 VDD, repeats memory 0.0042 LSB |
+| ss, 125 C, 1.62 V, low passives | adc | every row right, stress 1.0009 VDD, repeats memory 0.0013 LSB |
+| ss, -40 C, 1.62 V, low passives | adc | every row right, stress 1.0007 VDD, repeats memory 0.0029 LSB |
+| ff, 125 C, 1.98 V, high passives | adc | every row right, 5 calibration frames, stress 1.0002 VDD |
+| ff, -40 C, 1.98 V, high passives | adc | every row right, stress 1.0003 VDD, lowest top plate -0.17 V, repeats memory 0.0011 LSB |
 
 The adc runs exercise the drivers, the array and the clock generator with the rest of the converter,
-and their PHI2-to-comparator-clock time is 25.2 to 26.6 ns. The array was not run alone at the
+and their PHI2-to-comparator-clock time is 25.2 to 26.6 ns. The highest repeats memory, 0.0042 LSB at
+ff, 125 C and 1.62 V, is within the row's 0.007 LSB. The array was not run alone at the
 crossings, because its units scale together with the capacitor corner, which the five corners
-already span. The comparator's wrong decision at ff with high passives stands open in
-signoff/pending (design-failure note "sar_comp: no decision at -512 LSB with fast devices and high
-passives (open)"). The converter never applies -512 LSB with both plates so far apart, because its
-top plates start from VCM, and every adc run above decided right.
+already span. At ff with high passives the comparator of a62a58a missed the check at -512 LSB: the
+winning StrongARM output follows the pair's common source and stayed below the threshold of the
+latch's NOR gate when CK fell. Each output now drives a precharged sense that switches at 0.72 V
+there, and the design-failure note "sar_comp: no decision at -512 LSB with fast devices and high
+passives" gives the attempts and the margins.
 
 ## Run times
 
-Wall time of each run in the CI run of the Results (984d452), read from the times of the files in
+Wall time of each run in the CI run of the Results (0f21e10), read from the times of the files in
 each run folder. Every ngspice run is on one thread, and signoff runs the rows first and the planted
 faults after them, all of a phase at once on the eight cores.
 
 | bench | runs | wall time a run | sum of the runs (min) | time-out a run (min) | plan (CPU min) |
 |---|---|---|---|---|---|
-| comp_noise | 5 corners | 69 to 72 s | 5.9 | 30 | 5 |
-| comp_offset | 20 samples | 20 to 35 s | 8.5 | 30 | 8 |
-| sampler | 5 corners | 232 to 283 s | 21.4 | 50 | 10 |
-| dac_inl, both configurations | 80 samples | 1 s or less | 0.8 | 30 | 2.5 |
-| adc | 5 corners | 372 to 455 s | 35.3 | 60 | 25 |
-| adc_typ | tt | 518 s | 8.6 | 70 | 6 |
-| model | 5 corners | 103 to 146 s | 9.8 | 30 | 8 |
+| comp_noise | 5 corners | 96 to 112 s | 8.5 | 30 | 5 |
+| comp_offset | 20 samples | 37 to 65 s | 15.3 | 30 | 8 |
+| sampler | 5 corners | 299 to 348 s | 26.9 | 50 | 10 |
+| dac_inl, both configurations | 80 samples | 1 s or less | 1.0 | 30 | 2.5 |
+| adc | 5 corners | 629 to 652 s | 53.3 | 60 | 25 |
+| adc_typ | tt | 838 s | 14.0 | 80 | 6 |
+| model | 5 corners | 170 to 227 s | 15.6 | 35 | 8 |
 | logic | 1 | 1 s | 0.0 | 2 | |
-| flow | 1, on two threads | 186 s | 3.1 | 25 | 6.6 |
-| fault comp_injector_width (comp_noise) | 5 corners | 53 to 126 s | 8.7 | 30 | |
-| fault comp_injector_width_sndr (model) | 5 corners | 108 to 243 s | 17.2 | 30 | |
-| fault comp_guard_kill_swapped (comp_noise) | 5 corners | 59 to 114 s | 8.3 | 30 | |
-| fault sampler_bulk_on_vss (sampler) | 5 corners | 234 to 449 s | 33.5 | 50 | |
+| flow | 1, on two threads | 235 s | 3.9 | 25 | 6.6 |
+| fault comp_injector_width (comp_noise) | 5 corners | 86 to 189 s | 13.1 | 30 | |
+| fault comp_injector_width_sndr (model) | 5 corners | 204 to 365 s | 21.7 | 35 | |
+| fault comp_guard_kill_swapped (comp_noise) | 5 corners | 70 to 188 s | 12.4 | 30 | |
+| fault sampler_bulk_on_vss (sampler) | 5 corners | 282 to 485 s | 30.9 | 50 | |
 | faults logic_toggle_on_dropped_frame and cdac_track_repeated | 2 | 1 s each | 0.0 | | |
-| all faults | | | 67.7 | | 19 |
+| all faults | | | 78.1 | | 19 |
 
-The whole CI run took 1976 s (32.9 min) of wall time and 132.0 CPU minutes (130.5 of user and 1.5
+The whole CI run took 2137 s (35.6 min) of wall time and 181.1 CPU minutes (178.8 of user and 2.3
 of system time, as `times` printed them at its end), against the plan's 30 min and 90 CPU minutes,
-so both are missed. On a machine of two cores it would need about 132.0 / 2 + 8.6 = 75 min (the CPU
-minutes over two plus the longest run, adc_typ), within the 120 min that CI must fit there. Every
-time-out is at least five times its longest run above. The runs of the faults phase overlapped, 21
-of them on eight cores, so their wall times are longer than their CPU times, and the sum of all
-runs (161 min) exceeds the CPU minutes.
+so both are missed. On a machine of two cores it would need about 181.1 / 2 + 14.0 = 105 min (the
+CPU minutes over two plus the longest run, adc_typ), within the 120 min that CI must fit there. The
+time-outs of adc_typ and model were raised to 80 and 35 min after this run, so that every time-out
+is at least five times its longest run above (the injector fault's model run at ss_hot took 365 s).
+
+The machine was slower on the day of this run than on the day of the CI run of 984d452 (132.0 CPU
+minutes, 32.9 min). The first 6 us of the adc deck at tt with the comparator of 3f6238b, a run of
+fixed work (35086 Newton iterations both times), took 58.5 s of analysis on the afternoon of this
+run against 39.2 s in the morning, 1.49 times as long. Every run of this CI run took 1.3 to 1.6
+times its time in the run of 984d452, although the adc bench now simulates 27.6 us in place of
+31.6 us and the sampler bench 10.0 us in place of 13.8 us (see the design-failure note
+"Whole-circuit transient: cost per simulated microsecond", section CI budget). The comparator's
+output sense adds 9 % of Newton iterations to the same adc deck (38379 against 35086).
 
 `make speed` measures the cost of the whole circuit on any machine. It runs comp_noise and then
 adc_typ at tt, each alone on one core, and prints their times and the CPU seconds of adc_typ per
-simulated microsecond (netlist reading and the post script included). On the machine of the CI run,
-with nothing else running, commit a62a58a gave:
+simulated microsecond (netlist reading and the post script included).
 
-| run | wall | CPU |
-|---|---|---|
-| comp_noise at tt (reference) | 46.1 s | 46.8 s |
-| adc_typ at tt, 36.6 us simulated | 389.1 s | 387.6 s, 10.6 s a simulated us |
+| run | commit, machine state | wall | CPU |
+|---|---|---|---|
+| comp_noise at tt (reference) | a62a58a, the day of the CI run of 984d452 | 46.1 s | 46.8 s |
+| adc_typ at tt, 36.6 us simulated | a62a58a, the same | 389.1 s | 387.6 s, 10.6 s a simulated us |
+| comp_noise at tt (reference) | 0f21e10, the afternoon of its CI run | 67.3 s | 67.9 s |
+| adc_typ at tt, 36.6 us simulated | 0f21e10, the same | 718.8 s | 711.9 s, 19.45 s a simulated us |
 
-The same machine ran comp_noise in 69 to 72 s a run under the CI load. Before the whole-circuit decks
-took CHGTOL 1e-13, adc_typ ran alone in 10 min 36 s (about 17.4 s a simulated us, CI run of
-f14a85e), and run side by side the two settings took 812 s and 497 s of CPU for the same deck. The
-plan needs 8 s, which three recorded attempts did not reach (design-failure note "Whole-circuit
-transient: cost per simulated microsecond"), and the item stands in signoff/pending. The frames of
-the whole-circuit benches were not cut to fit the budget, because the other benches and the faults
-took about 88 of the 132 CPU minutes, so no cut of adc and adc_typ alone reaches 90.
+The reference run took 1.45 times as long on the afternoon of the CI run of 0f21e10, so the two
+adc_typ figures compare as 13.4 against 10.6 s a simulated us. About 9 % of that is the comparator's
+output sense, which adds Newton iterations at every decision, and the rest is not explained by a
+count of work.
+
+Before the whole-circuit decks took CHGTOL 1e-13, adc_typ ran alone in 10 min 36 s (about 17.4 s a
+simulated us, CI run of f14a85e), and run side by side the two settings took 812 s and 497 s of
+CPU for the same deck. The plan needs 8 s, which three recorded attempts did not reach
+(design-failure note "Whole-circuit transient: cost per simulated microsecond"). The frames of the
+adc and sampler benches were then cut, adc_typ keeps the 12 frames that the plan asks, and the
+budget is still missed. The item stands in signoff/pending.
 
 ## Running it
 
