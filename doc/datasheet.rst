@@ -131,7 +131,9 @@ ended in SIGNOFF OPEN, with every failed item in signoff/pending.
      - 4.2 %
      - ff_hot
      - model
-   * - Comparator input-referred noise (estimate from .noise)
+   * - Comparator input-referred noise (estimate from .noise over the time from the release of
+       reset until the StrongARM outputs of a 0.05 LSB decision are 10 mV apart; that window runs
+       into the latch's regeneration, so the figure is a low estimate)
      - 0.4 to 1.0 LSB
      - 0.547 to 0.708 LSB
      - ss_cold, ff_hot
@@ -283,8 +285,9 @@ The plots are written by bench/plot_datasheet.py from the run folders of the sam
 
 .. figure:: comparator.png
 
-   Comparator noise over the corners (estimate from .noise, schematic), and its offset before and
-   after the trim in the 20 mismatch samples at tt (schematic).
+   Comparator noise over the corners (estimate from .noise, a low estimate, see Results,
+   schematic), and its offset before and after the trim in the 20 mismatch samples at tt
+   (schematic).
 
 .. figure:: cdac_array_layout.png
 

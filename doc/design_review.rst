@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 A second reading of the plan added two cases (R1 and R2), the review of the first whole circuit
 added R3 to R8, and the review of the offset trim T1 to T5. The review of the release candidate
-added R9 to R17, and the review of the margins, drawn blocks and 12-bit variant V1 to V5. Each serious case has a test or run, and
-the status below says what that run shows now. Figures come from the schematic with the kit's
-models, in the runs named in the README, unless a row says otherwise.
+added R9 to R17, a later reading of the noise bench R18, and the review of the margins, drawn
+blocks and 12-bit variant V1 to V5. Each serious case has a test or run, and the status below says
+what that run shows now. Figures come from the schematic with the kit's models, in the runs named
+in the README, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +315,8 @@ Review of the release candidate
 
 The release candidate was read as netlists, benches, notes and waveforms, a clean clone was run
 through CI on a second machine of the same kind whose cores are three to five times slower, and
-the sampler, the comparator, the tester and the model were rerun where a case needed it. The
-cases below came out of that review.
+the sampler, the comparator, the tester and the model were rerun where a case needed it. R9 to
+R17 below came out of that review.
 
 .. list-table::
    :header-rows: 1
@@ -421,6 +422,13 @@ cases below came out of that review.
        load once a frame.
      - The flow bench prints the power from activity.
      - open: the figure is still vectorless
+   * - R18
+     - The .noise window ends at a 10 mV split of the StrongARM outputs, in regeneration, so the
+       noise figures read low.
+     - minor
+     - The README and the datasheet call it a low estimate.
+     - comp_noise at every corner.
+     - closed: documents only; figures unchanged
 
 Review of the margins, drawn blocks and 12-bit variant
 ------------------------------------------------------

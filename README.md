@@ -38,7 +38,7 @@ The datasheet gives the same figures with its curves.
 | SNDR after estimation, full-scale tone near Nyquist, 2^14 points (dB, model) | at least 59 | 60.75 | ff_cold | 60.75 to 62.84 | met |
 | SNR gain of CORR over RAW (dB, model) | at least 4 | 5.28 | ff_cold | 5.28 to 7.55 | met |
 | sigma recovered from 256 TEST conversions (% error, model) | at most 15 | 4.23 | ff_hot | 2.56 to 4.23 | met |
-| comparator noise, estimate from .noise (LSB, schematic) | 0.4 to 1.0 | 0.708 | ff_hot | 0.547 to 0.708 | met |
+| comparator noise, estimate from .noise, a low estimate (LSB, schematic, method below the table) | 0.4 to 1.0 | 0.708 | ff_hot | 0.547 to 0.708 | met |
 | comparator noise at the corner over 27 C, same process (model) | 0.92 to 1.08 | 1.245 | ff_hot | 0.968 to 1.245 | missed at ss_hot and ff_hot |
 | INL, 40 mismatch samples, extracted array (LSB) | at most 0.5 | 0.095 | tt sample 24 | 0.027 to 0.095 | met |
 | sampler THD (dB, schematic) | at least 68 | 91.5 | ss_cold | 91.5 to 101.1 | met |
@@ -86,6 +86,11 @@ with their figures:
 - The calibration row misses because the trim's step of 0.5 LSB alone puts three sigma at 0.75 LSB
   (design-failure note "Calibration: the offset left after calibration spreads more than the noise
   budget").
+
+The comparator noise row is an estimate from .noise over the time from the release of reset until
+the StrongARM outputs of a 0.05 LSB decision are 10 mV apart (comp_noise); that window runs into the
+latch's regeneration, so the figure is a low estimate. The Block figures and the Model's sigma are
+the same figures.
 
 The sampler's well junctions are not 1.8 V devices, and the sampler bench reports them against 5.0 V
 as a separate figure (0.595 to 0.657 of it over the corners, schematic). The design-failure note
@@ -151,7 +156,7 @@ Each figure below is from the CI run of the Results (schematic, extracted array)
 
 | block | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| sar_comp | noise (LSB, estimate from .noise) | 0.559 | 0.610 | 0.547 | 0.708 | 0.550 |
+| sar_comp | noise (LSB, estimate from .noise, a low estimate, see Results) | 0.559 | 0.610 | 0.547 | 0.708 | 0.550 |
 | sar_comp | decision of 0.05 LSB (ns) | 14.4 | 15.2 | 21.0 | 10.3 | 12.7 |
 | sar_comp | current at 27 decisions a frame (uA) | 5.12 | 5.48 | 3.41 | 8.67 | 5.28 |
 | sar_sampler | THD (dB) | 99.0 | 101.1 | 91.5 | 96.8 | 96.9 |
@@ -197,7 +202,7 @@ noise off and the array's weights at the corner on its own DC inputs, and prints
 difference from the transistors (model_error_lsb). The sampler's cubic is left out there, because it
 moves a DC level by less than 0.01 LSB. The model bench of the CI run of the Results gave:
 
-| corner | sigma (LSB) | sigma at 27 C | fitted | LUT | SNDR (dB) | raw SNDR (dB) | calibration, 3 sigma (LSB) |
+| corner | sigma (LSB, low estimate, see Results) | sigma at 27 C | fitted | LUT | SNDR (dB) | raw SNDR (dB) | calibration, 3 sigma (LSB) |
 |---|---|---|---|---|---|---|---|
 | tt | 0.559 | 0.559 | 0.571 | 1 | 62.84 | 55.53 | 0.81 |
 | ss_hot | 0.610 | 0.553 | 0.564 | 1 | 62.38 | 55.06 | 0.84 |
