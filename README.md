@@ -264,8 +264,8 @@ a62a58a. The comp_noise and adc runs are of the comparator with the output sense
 commit 0f21e10, except the one at ff, 125 C with high passives, which ran on a copy with the same
 comparator before the adc bench printed the repeats memory, and the comp_noise runs of the
 comparator and bench of 0f21e10 (schematic blocks, extracted array, whole circuit on transistors
-for adc). The comp_noise bench starts every large-signal check
-from the opposite latch state.
+for adc). The comp_noise bench starts every large-signal check from the opposite latch state, and
+its LSB figures are the noise estimate of Results, a low estimate.
 
 | case | bench | result |
 |---|---|---|
